@@ -1,0 +1,94 @@
+* lulfilt trim bench
+
+.include fixture.spice
+.include codes.spice
+
+* differential test signal at vcm
+vsigp sigp 0 dc {vcm} ac 0.5
+vsign sign 0 dc {vcm} ac -0.5
+
+.control
+set num_threads=1
+let targets = vector(3)
+let targets[0] = 200
+let targets[1] = 2000
+let targets[2] = 20000
+let index = 0
+let low = 0
+let high = 0
+let middle = 0
+let step = 0
+let tune = 0
+let tune_mv = 0
+let q = 0
+let edge = 0
+let offset = 0
+let target = 0
+let fstart = 0
+let fstop = 0
+let fpass = 0
+
+foreach name 200 2k 20k
+
+  * select the code
+  let one0 = index eq 0
+  let one1 = index eq 1
+  let one2 = index eq 2
+  alterparam code0 = $&one0
+  alterparam code1 = $&one1
+  alterparam code2 = $&one2
+  let target = targets[index]
+  let fstart = target/30
+  let fstop = target*30
+
+  * bisect vtune until the band-pass phase crosses zero at the target
+  let low = -0.04
+  let high = 0.04
+  let step = 0
+  while step lt 12
+    let middle = (low + high)/2
+    alterparam tune = $&middle
+    reset
+    ac dec 40 $&fstart $&fstop
+    let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))
+    meas ac fcross when bpph=0 fall=1
+    if fcross lt target
+      let low = middle
+    else
+      let high = middle
+    end
+    let step = step + 1
+  end
+
+  * measure at the trimmed setting
+  let tune = (low + high)/2
+  alterparam tune = $&tune
+  reset
+  ac dec 100 $&fstart $&fstop
+  let lpdb = db(v(lpp,lpn)/v(sigp,sign))
+  let bpdb = db(v(bpp,bpn)/v(sigp,sign))
+  let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))
+  let fpass = target/20
+  meas ac gain find lpdb at=$&fpass
+  meas ac fzero when bpph=0 fall=1
+  meas ac peak max bpdb
+  let edge = peak - 3.0103
+  meas ac flow when bpdb=edge rise=1
+  meas ac fhigh when bpdb=edge fall=1
+  let q = fzero/(fhigh - flow)
+  let tune_mv = 1000*tune
+  echo "gain_{$name}_db = $&gain"
+  echo "q_{$name} = $&q"
+  echo "f0_{$name}_hz = $&fzero"
+  echo "vtune_{$name}_mv = $&tune_mv"
+
+  * LP node common mode less the input common mode
+  op
+  let offset = 1000*((v(xdut.lp_p) + v(xdut.lp_n))/2 - (v(inp) + v(inn))/2)
+  echo "lp_cm_offset_{$name}_mv = $&offset"
+
+  let index = index + 1
+end
+.endc
+
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the requirements, the plan and the locked limits, and by hand calculation from the kit's model files. A second reading of the plan against the specification added two cases (S1 and S2). Nothing was simulated in either review. The table keeps each finding, the fix that the design carries, and the row or run that covers it. Where a row is still missed, it stands in the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - M1 threshold mismatch, the LP node's common mode and the input common mode each shift one transconductor's source potential, which acts as a private vtune shift on its Gm (worst of 20 seeds about -0.63 dB at tt).
+     - serious
+     - The trim bench prints the LP node's common mode less the input's. M1 and the CMFB sense pairs were first sized at 480 um2, then cut to 120 um2 because their gate capacitance lagged Gm and spread Q over the codes (see the design notes). The mismatch run shows that the LP node's common-mode error, about 1.5 mV sigma from load-to-tail current mismatch, dominates. The gain rows under mismatch are still missed.
+     - rows lp_gain_*_mismatch and q_*_mismatch (trim, 20 seeds at tt); trim's lp_cm_offset figures
+   * - R2
+     - The 100 nA follower needs 25 to 33 us of each 100 us to recharge 2 pF from vss, so a waveform-based gain reads 2.5 to 3.5 dB low.
+     - serious
+     - Gain and THD are taken from lpp - lpn at the end of each track phase (50 coherent samples a period), and the ADC switch is a transmission gate. The thd bench prints the buffer's recovery time.
+     - rows function, thd, function_walk_*; thd's recovery_us
+   * - R3
+     - With gm3 and gm4 inside the drawn integrator, the common-mode loops cannot be opened, and an open gm4 loop makes a true 42 degrees read about 65.
+     - serious
+     - cmsp and cmsn are ports of lulfilt_ota and lulfilt_integrator, tied only in lulfilt. The cmfb bench builds its own copy of the biquad (lulfilt_open) and opens every sense pair of one node at a time.
+     - rows cmfb_pm_bp_* and cmfb_pm_lp_*
+   * - R4
+     - Span figures printed as a share of the centre pass with a dead vtune.
+     - serious
+     - The tune bench prints span_up_pct and span_down_pct as changes from the centre.
+     - rows vg_span_up and vg_span_down; the planted fault that shortens the span is not built yet
+   * - R5
+     - The Gm law left out the follower's body effect, and the replica follower carried I_B - I_T.
+     - serious
+     - The replica tail carries I_B + I_T (1.5 units of nb). The model will fit a and b per corner.
+     - rows model_f0_* (model not built yet)
+   * - R6
+     - The integrator gain A was assumed above 150, which the kit's output conductance does not give.
+     - serious
+     - M1 at W/L 1.2 gives A of 42.6 to 44 dB (about 135 to 160) at every code and corner of the OTA block run. The gain correction on nbi and the Q ratio on nbq centre the mean.
+     - rows lp_gain_* and q_*
+   * - R7
+     - A strong-inversion buffer source falls into triode at ss, 0 C and 1.62 V.
+     - serious
+     - vcm is 0.55 V, the follower is W/L 16 (0.80 V source-gate at tt), and the source is W/L 60 in weak inversion. Its drain-source voltage is 0.19 V at ss, 0 C and 1.62 V in the buffer block run.
+     - rows function, thd and lp_gain_* at ss_cold
+   * - R8
+     - Large matched gates load the nodes unequally and add 0.5 to 1.9 pF.
+     - serious
+     - The MIM of each node was sized from a node-capacitance run so that both totals are 8.0 to 8.1 pF at tt.
+     - rows q_* and f0_highest; rows model_f0_* once the model exists
+   * - R9
+     - The leakage row would read ngspice's gmin and the leg drains, not the switches.
+     - serious
+     - gmin is 1e-15 in the configuration, each leg is one multi-finger device with shared drains, the switches are W/L 0.2 or less, and each off leg's source is pulled to vdd. The leak bench reads the pb line with every code low.
+     - row switch_leakage
+   * - R10
+     - f0_highest has about 7 % margin once the law is corrected.
+     - serious
+     - M2 and its replica are W/L 4. The codes trim downward at tt (vtune about -4 mV at the 20 kHz code).
+     - row f0_highest
+   * - R11
+     - With an inverting cell and crossed gm2 and gm4, the poles move into the right half-plane.
+     - minor
+     - outp is the drain of M1B, so lulfilt_ota is non-inverting, and gm2 and gm4 are wired with crossed inputs.
+     - rows startup and function_walk_*
+   * - R12
+     - ss devices with low MIM lose about 7 degrees of common-mode margin.
+     - minor
+     - The PMOS loads and the cmy diode are W/L 1, which puts the BP node's margin at 63 to 75 degrees at tt.
+     - crossing runs, not run yet
+   * - S1
+     - M1 has only its gate-source voltage as drain-source voltage, so at ff, 70 C and the 200 Hz code it could leave saturation.
+     - serious
+     - M1 at W/L 1.2 keeps 0.207 V (7 Ut) at ff, 70 C, 0.74 nA, and the tail keeps 0.124 V at ss, 0 C, 74 nA, in the OTA operating-point run.
+     - rows lp_gain_* and q_* at ff_hot and ss_cold
+   * - S2
+     - One drawn integrator cannot hold the two MIM sizes that the nodes need.
+     - serious
+     - The integrator's MIM pair (6.5 pF) is sized for the BP node, and lulfilt adds a 0.9 pF pair on the LP node. The cmfb bench's copy carries the same pair.
+     - rows q_*; the extracted runs once the core is drawn

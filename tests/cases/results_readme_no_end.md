@@ -1,0 +1,4 @@
+# Filter block
+
+<!-- results begin -->
+Tail.

@@ -1,0 +1,5 @@
+# Filter block
+
+<!-- results end -->
+<!-- results begin -->
+Tail.

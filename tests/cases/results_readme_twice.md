@@ -1,0 +1,6 @@
+# Filter block
+
+<!-- results begin -->
+<!-- results end -->
+<!-- results begin -->
+<!-- results end -->
