@@ -27,10 +27,16 @@ let bpworst = (bpp + bpn + abs(bpp - bpn))/2
 let lpworst = (lpp + lpn + abs(lpp - lpn))/2
 let worst = (bpworst + lpworst + abs(bpworst - lpworst))/2
 
-* last time it leaves the 10 mV band
+* last time it crosses the 10 mV band
 meas tran last when worst=10m cross=last
 meas tran final find worst at=40m
 let settle_ms = 1000*last
+
+* report the whole run when the nodes end outside the band, since the last crossing then leaves it
+if final ge 10m
+  echo "startup: a node is still outside the 10 mV band at 40 ms"
+  let settle_ms = 40
+end
 print settle_ms final
 .endc
 

@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reading the requirements, the pl
      - Span figures printed as a share of the centre pass with a dead vtune.
      - serious
      - The tune bench prints span_up_pct and span_down_pct as changes from the centre.
-     - rows vg_span_up and vg_span_down; the planted fault that shortens the span is not built yet
+     - rows vg_span_up and vg_span_down; the planted fault wide_degeneration, which reads span_up_pct of 5.2 to 5.4 % at every corner
    * - R5
      - The Gm law left out the follower's body effect, and the replica follower carried I_B - I_T.
      - serious
@@ -75,7 +75,7 @@ The plan was reviewed before any design work by reading the requirements, the pl
    * - S1
      - M1 has only its gate-source voltage as drain-source voltage, so at ff, 70 C and the 200 Hz code it could leave saturation.
      - serious
-     - M1 at W/L 1.2 keeps 0.207 V (7 Ut) at ff, 70 C, 0.74 nA, and the tail keeps 0.124 V at ss, 0 C, 74 nA, in the OTA operating-point run.
+     - M1 at W/L 1.2 keeps 0.21 V (7 Ut) of drain-source voltage at ff, 70 C, 0.74 nA, and the tail keeps 0.12 V at ss, 0 C, 74 nA, in the OTA operating-point run. The OTA block run gives A of 42.6 dB at ff, 70 C, 0.74 nA.
      - rows lp_gain_* and q_* at ff_hot and ss_cold
    * - S2
      - One drawn integrator cannot hold the two MIM sizes that the nodes need.

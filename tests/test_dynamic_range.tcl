@@ -62,46 +62,11 @@ proc pairs {args} {
 
 proc run_range {args} {
     global script scratch
-    set output_path [file join $scratch stdout.txt]
-    set error_path [file join $scratch stderr.txt]
-    set code 0
-    if {[catch {exec [info nameofexecutable] $script {*}$args >$output_path 2>$error_path} message options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    set lines {}
-    set figures [dict create]
-    set channel [open $output_path]
-    foreach line [split [string trimright [read $channel]] \n] {
-        lappend lines $line
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    close $channel
-    set channel [open $error_path]
-    set messages [string trim [read $channel]]
-    close $channel
-    return [dict create code $code lines $lines figures $figures messages $messages]
-}
-
-proc check_figures {result expected tolerance} {
-    if {[dict get $result code] != 0} {
-        error "exit code [dict get $result code]: [dict get $result messages]"
-    }
-    dict for {name value} $expected {
-        if {![dict exists $result figures $name]} {
-            error "no figure $name in \"[dict get $result lines]\""
-        }
-        check_near $name [dict get $result figures $name] $value $tolerance
-    }
+    run_script $script $scratch {*}$args
 }
 
 proc check_failure {result pattern} {
-    check_equal "exit code" [dict get $result code] 1
-    check_equal "figure lines" [dict get $result lines] {}
-    check_equal "message lines" [llength [split [dict get $result messages] \n]] 1
-    check_match "one-line message" "dynamic_range: $pattern" [dict get $result messages]
+    check_failed $result "dynamic_range: $pattern"
 }
 
 set standard {0.1 -60 0.2 -45 0.4 -35}
