@@ -2,6 +2,8 @@
 
 .subckt lulfilt_ota inp inn outp outn cmsp cmsn vcm vg nb pb vdd vss
 
+* pb is not used here, because the CMFB's cmy line sets the load current.
+
 * source followers
 xm1a outn inp sa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 ad=3.5 as=3.5 pd=24.6 ps=24.6 $ W/L 1.2 keeps 7 Ut of Vds at 200 Hz, ff, 70 C; 120 um2, since a larger gate's Cgs lags Gm and raises Q
 xm1b outp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 ad=3.5 as=3.5 pd=24.6 ps=24.6 $ as M1A
