@@ -97,7 +97,7 @@ make sim     # the walk bench at tt: power-up, then each code with a tone at f0/
 make test    # exactly what CI runs: signoff run on every configuration, the pending list, the script tests
 ```
 
-`make test` took 136 s on 8 cores in the last full run, from a clean clone with an empty HOME (172 s in the run before). `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
+`make test` took 136 s to 172 s on 8 cores in the last three full runs, each from a clean clone with an empty HOME. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
 
 ## Layout of the repository
 
