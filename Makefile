@@ -1,9 +1,10 @@
 # lulfilt build and sign-off
 
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim build signoff unit test results clean
+.PHONY: all sim layout picture build signoff unit test results crossings clean
 
 all: test
 
@@ -11,8 +12,18 @@ all: test
 sim:
 	signoff sim signoff/lulfilt.toml walk --corner tt
 
+# drawn core into build/layout
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lulfilt_integrator.tcl < /dev/null
+
+# picture of the drawn core for the docs
+picture: layout
+	klayout -zz -r layout/render_layout.py
+
 # check every configuration reads
-build:
+build: layout
 	@for config in $(CONFIGS); do echo "validate $$config"; signoff validate $$config || exit 1; done
 
 # whole sign-off of every configuration, then the open items
@@ -30,9 +41,18 @@ unit:
 
 test: signoff unit
 
-# README table from the last whole run
+# README tables from the last whole run, as signoff wrote them
 results:
-	tclsh scripts/results_table.tcl signoff/lulfilt.limits.toml build/signoff/lulfilt/spec/values.csv README.md
+	tclsh scripts/splice_table.tcl README.md build/signoff/lulfilt/spec/table.md build/signoff/lulfilt_integrator/spec/table.md
+
+# trim, cmfb, startup, leak, tune and range at every corner crossing
+CROSSINGS := x_ss_cold_low x_ff_hot_low x_ff_hot_high x_ff_cold_high
+CROSSING_BENCHES := trim cmfb startup leak tune range
+crossings: layout
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "crossing $$bench at $$corner"; \
+	  signoff sim crossings/lulfilt.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$${bench}_$$corner || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

@@ -12,10 +12,10 @@
 .subckt lulfilt_open inp inn lpp lpn bpp bpn bpsp bpsn lpsp lpsn vcm vtune iref code0 code1 code2 vdd vss
 xbias iref code0 code1 code2 nb nbq nbi pb pbuf vdd vss lulfilt_bias
 xvg vtune vg nb pb vdd vss lulfilt_vgbias
-xgm1 inp inn bp_p bp_n bpsp bpsn vcm vg nbi pb vdd vss lulfilt_ota
-xgm2 bp_n bp_p bp_p bp_n bpsp bpsn vcm vg nbq pb vdd vss lulfilt_ota
-xint4 lp_n lp_p bp_p bp_n bpsp bpsn vcm vg nb pb vdd vss lulfilt_integrator
-xint3 bp_p bp_n lp_p lp_n lpsp lpsn vcm vg nb pb vdd vss lulfilt_integrator
+xgm1 inp inn bp_p bp_n bpsp bpsn vcm vg nbi vdd vss lulfilt_ota
+xgm2 bp_n bp_p bp_p bp_n bpsp bpsn vcm vg nbq vdd vss lulfilt_ota
+xint4 lp_n lp_p bp_p bp_n bpsp bpsn vcm vg nb vdd vss lulfilt_integrator
+xint3 bp_p bp_n lp_p lp_n lpsp lpsn vcm vg nb vdd vss lulfilt_integrator
 xclp lp_p vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcln lp_n vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xbuflp lp_p lp_n lpp lpn pbuf vdd vss lulfilt_buffer

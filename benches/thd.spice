@@ -39,6 +39,19 @@ let tune = (low + high)/2
 alterparam tune = $&tune
 reset
 
+* Void the run when the search ended more than 0.5 % off 2 kHz, because the
+* target then lies outside the vtune span.
+ac dec 100 100 40k
+let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))
+meas ac ftrim when bpph=0 fall=1
+let f0_error_pct = 100*(ftrim/2000 - 1)
+print ftrim f0_error_pct
+if abs(f0_error_pct) gt 0.5
+  echo "thd: the 2 kHz code trims to $&ftrim Hz, more than 0.5 % from its target; run void"
+  meas ac void find bpph at=0
+  let tune = void
+end
+
 * tone with the ADC switching, four periods after 10 ms
 save lpp lpn sigp sign
 tran 1u 30m 0 2u

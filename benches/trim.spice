@@ -69,18 +69,30 @@ foreach name 200 2k 20k
   let bpdb = db(v(bpp,bpn)/v(sigp,sign))
   let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))
   let fpass = target/20
-  meas ac gain find lpdb at=$&fpass
-  meas ac fzero when bpph=0 fall=1
-  meas ac peak max bpdb
-  let edge = peak - 3.0103
-  meas ac flow when bpdb=edge rise=1
-  meas ac fhigh when bpdb=edge fall=1
-  let q = fzero/(fhigh - flow)
+  meas ac gain_{$name} find lpdb at=$&fpass
+  meas ac fzero_{$name} when bpph=0 fall=1
+  meas ac peak_{$name} max bpdb
+  let edge = peak_{$name} - 3.0103
+  meas ac flow_{$name} when bpdb=edge rise=1
+  meas ac fhigh_{$name} when bpdb=edge fall=1
+  let fzero = fzero_{$name}
+  let q = fzero/(fhigh_{$name} - flow_{$name})
+  let gain = gain_{$name}
   let tune_mv = 1000*tune
-  echo "gain_{$name}_db = $&gain"
-  echo "q_{$name} = $&q"
+  let f0_error_pct = 100*(fzero/target - 1)
   echo "f0_{$name}_hz = $&fzero"
   echo "vtune_{$name}_mv = $&tune_mv"
+  echo "f0_error_{$name}_pct = $&f0_error_pct"
+
+  * Void the run when the search ended off target, because the target f0 then
+  * lies outside the vtune span and gain and Q would be judged at a rail.
+  if abs(f0_error_pct) gt 0.5
+    echo "trim: the {$name} code trims to $&fzero Hz, more than 0.5 % from its target; run void"
+    meas ac void_{$name} find lpdb at=0
+    let gain = void_{$name}
+  end
+  echo "gain_{$name}_db = $&gain"
+  echo "q_{$name} = $&q"
 
   * LP node common mode less the input common mode
   op

@@ -24,6 +24,59 @@ Gain spread under mismatch from the LP node's common mode
 
    The design keeps 6 um by 6 um PMOS devices with r = 2, whose BP margin is 63 to 75 degrees at tt. At the trimmed setting M2 carries about 60 % of 1/Gm, which sets the slope. The next step is to centre the codes below their targets with a smaller r, so that the trim moves vtune upward and M2's share falls, while f0_highest keeps its margin.
 
+   With the core drawn and extracted (27.75 um MIM units), the same 20-seed run (trim bench, tt, signoff sim of signoff/lulfilt.toml) gives LP gain from -0.489 to +0.538 dB at the 200 Hz code (sigma 0.30 dB, two seeds outside, worst at sample 6), -0.378 to +0.395 dB at 2 kHz and -0.363 to +0.207 dB at 20 kHz. The LP node's common-mode offset is +1.9 mV at tt with no mismatch and spreads from -1.9 to +5.5 mV (sigma 1.8 mV) over the seeds at the 200 Hz code. The drawn devices are renumbered in the extraction, so each seed draws a different mismatch than in the schematic run, and the 2 kHz and 20 kHz rows now meet their limits on these 20 seeds while the 200 Hz row does not. The cause is unchanged.
+
+Model bins of the matched devices
+   The kit's MOS models are binned by finger width, and nfet_01v8_lvt changes bin at 7 um, so M1 drawn as two 6 um fingers would not be the 12 um device of the first schematic. Every matched device is now written finger by finger in its schematic, exactly as it is drawn: M1 as two 6 um fingers, each half of M2 as two 22 um fingers, each tail as two 24 um fingers, in all four transconductors, and the replica follower, replica M2 and replica tail of lulfilt_vgbias the same way. The transconductor's estimated wire loads (10 fF on each output, 3 to 10 fF on sa, sb, sm, cmx, cmy, dt1 and dt2) left its schematic at the same time, because LVS refuses ideal elements in a drawn cell. The whole run of signoff/lulfilt.toml on the schematic moved as follows (least and greatest over the five corners, or over the 20 seeds at tt):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Before the split
+        - After the split
+      * - lp_gain_200
+        - -0.097 to 0.281 dB
+        - -0.031 to 0.308 dB
+      * - lp_gain_2k
+        - -0.148 to 0.176 dB
+        - -0.088 to 0.198 dB
+      * - lp_gain_20k
+        - -0.177 to 0.050 dB
+        - -0.145 to 0.065 dB
+      * - lp_gain_200_mismatch
+        - -0.465 to 0.760 dB
+        - -0.483 to 0.711 dB
+      * - lp_gain_2k_mismatch
+        - -0.391 to 0.557 dB
+        - -0.366 to 0.482 dB
+      * - lp_gain_20k_mismatch
+        - -0.350 to 0.314 dB
+        - -0.323 to 0.257 dB
+      * - q_200, q_2k, q_20k
+        - 0.974 to 1.034
+        - 0.969 to 1.028
+      * - f0_lowest
+        - 174.9 Hz at ff_cold
+        - 178.6 Hz at ff_cold
+      * - f0_highest
+        - 21.9 kHz at ss_hot
+        - 21.76 kHz at ss_hot
+      * - cmfb_pm_bp_20k
+        - 58.55 degrees at ff_cold
+        - 58.67 degrees at ff_cold
+      * - startup
+        - 15.0 ms at ss_cold
+        - 14.9 ms at ss_cold
+      * - thd
+        - -61.95 dB at ss_hot
+        - -61.19 dB at ss_hot
+
+   The mismatch rows also move because the seeds now fall on more instances, so each device draws anew. lp_gain_2k_mismatch is met in this draw (worst 0.482 dB at tt sample 16) with no change in its cause, which the entry on the LP node's common mode above describes.
+
+Trim searches that end off target
+   The trim and thd benches bisect vtune within its span and then measured gain and Q wherever the search ended. A target outside the span would have been judged at the rail. Both benches now measure f0 at the trimmed setting and void the run, by a measure that fails and is then used, when f0 lies more than 0.5 % from its target. The case patch tests/cases/trim_out_of_reach.patch moves the 20 kHz code's target to 40 kHz. On a copy of the project with it applied, `signoff sim signoff/lulfilt.toml trim --corner tt --samples 0` printed f0_error_20k_pct = -29.9 (the code reached 28.0 kHz at the top of vtune), and every row of the trim bench came out not measured, with the run voided by ngspice's error.
+
 Bias
 ----
 
@@ -36,6 +89,9 @@ Off-leg leakage through the leg's own channel
 pbuf 16 % high
    The NMOS copy of the reference that feeds pbuf sits at about 1 V of drain voltage against the reference diode's 0.36 V, and carried 11.6 nA. The pbuf diode was widened to 7.4 um, which gives 100.6 nA per buffer source at tt.
 
+Leakage figure from an unchecked operating point
+   The leak bench took its figure from two operating points and showed nothing of their convergence. A failed point that falls back to ngspice's transient of 10 us would leave pb, which settles over tens of ms at pA currents, unsettled, and would still be judged. The bench now holds each point for 50 ms in a transient and voids the run when pb's load current drifts by more than 1 %. At 70 C the drift was 0.0005 to 0.004 % over ss_cold, tt and ff_hot (`signoff sim signoff/lulfilt.toml leak`).
+
 Leakage read through a transconductor tail
    The first leak bench read the nb line through a 48/10 tail. At 70 C such an nfet_01v8_lvt conducts 25 to 72 pA with its gate near vss, which no switch can remove, and the figure read 3.6 to 6.8 %. The bench now reads the bias output on pb, which is what the off legs load, and it still prints the tail's own floor current (tail_off_pct). Note that a filter with every code low still draws tens of pA per tail at 70 C.
 
@@ -47,3 +103,27 @@ Follower headroom at ss, 0 C, 1.62 V
 
 False error at the sample instant
    Trapezoidal integration rang on the stiff node between the pin and the ADC switch, which put a 0.4 mV step-to-step swing on the end-of-track samples at ff and 70 C. The ADC load file selects Gear integration.
+
+Drawn core
+----------
+
+Device generator in batch mode
+   magic::gencell stops in Magic's batch mode while it renames the new instance ("box isn't in the same window"). The layout script calls magic::gencell_makecell, which runs the same sky130 draw procedures of the kit and leaves the instance to the script, and then places and names each device itself.
+
+Metal5 width at the via4 pads
+   KLayout's deck and Magic both reported 54 met5 width errors where a 1.42 um via4 pad stood out past the end of a 1.6 um strap. Every wire of the script now has square ends that cover its end vias.
+
+Latch-up spacing in the wide rows
+   Magic's rule LU.2 wants every n-diffusion within 15 um of a p-tap, and the middles of the 22 um and 24 um rows were further than that from the ring. Local-interconnect p-tap stripes now run across four of the channels between rows and join the ring.
+
+Coupling between the outputs over the MIM array
+   The first capacitor array ran each top plate's strap over a unit of the other plate, which gave 45 fF from outp to outn in the extraction. The buses now run in a channel between the two rows of units, and the coupling is 15 to 16 fF.
+
+Unequal output wiring
+   With the M1A and MLA drain stripes at the row ends, outn carried more wire than outp. Moving them inward balanced the outputs at 339.6 fF and 339.1 fF to vss (integrator extraction), at the cost of a longer sa bus (40 fF against 19 fF on sb). sa and sb are source nodes whose pole lies near 9 MHz, so the difference does not reach the filter.
+
+Wire loads of the drawn cells
+   The transconductor's estimated wire loads left its schematic when the core was drawn, because LVS refuses ideal elements. The extraction now carries them. In the integrator extraction outp and outn carry 339.6 fF and 339.1 fF (estimated 10 fF), sa 40.4 fF and sb 19.4 fF (5 fF), cmy 39.0 fF (10 fF), cmx 28.8 fF (5 fF), vg 31.8 fF and nb 58.2 fF. The wire loads of the top level (40 fF on each BP side, 30 fF on each LP side, 50 fF on vg and nb) stay in lulfilt, because the wiring between blocks is not drawn.
+
+Extra capacitance on every MIM unit
+   Magic's extraction adds about 71 fF of metal4-over-metal3 capacitance to each MIM unit on top of the kit's capacitor model (a lone 28.5 um unit from the generator). The MIM's top plate lies between those layers at metal4's potential, so most of this is probably counted twice. It put about 0.29 pF more on each output, and with the wiring the whole filter run on the extracted core moved f0_highest from 21.76 kHz to 20.84 kHz at ss_hot and f0_lowest from 178.6 Hz to 168.9 Hz at ff_cold. The units were cut from 28.5 um to 27.75 um (6.57 pF to 6.25 pF a plate), which returns both node totals to 8 pF as extracted. The design is therefore sized to the pessimistic extraction, and silicon would sit a few percent higher in f0, well inside the vtune span. After the cut, f0_highest is 21.74 kHz at ss_hot (range bench, ss_hot, signoff sim of signoff/lulfilt.toml on the extracted core), and the BP node's common-mode margin at the 20 kHz code is 57.7 degrees at ff_cold (cmfb bench, ff_cold, same configuration), against 58.6 degrees on the schematic.

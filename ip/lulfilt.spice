@@ -7,16 +7,16 @@ xbias iref code0 code1 code2 nb nbq nbi pb pbuf vdd vss lulfilt_bias
 xvg vtune vg nb pb vdd vss lulfilt_vgbias
 
 * input transconductor, BP node
-xgm1 inp inn bp_p bp_n bp_p bp_n vcm vg nbi pb vdd vss lulfilt_ota
+xgm1 inp inn bp_p bp_n bp_p bp_n vcm vg nbi vdd vss lulfilt_ota
 
 * damping transconductor, inputs crossed
-xgm2 bp_n bp_p bp_p bp_n bp_p bp_n vcm vg nbq pb vdd vss lulfilt_ota
+xgm2 bp_n bp_p bp_p bp_n bp_p bp_n vcm vg nbq vdd vss lulfilt_ota
 
 * LP to BP integrator, inputs crossed
-xint4 lp_n lp_p bp_p bp_n bp_p bp_n vcm vg nb pb vdd vss lulfilt_integrator
+xint4 lp_n lp_p bp_p bp_n bp_p bp_n vcm vg nb vdd vss lulfilt_integrator
 
 * BP to LP integrator
-xint3 bp_p bp_n lp_p lp_n lp_p lp_n vcm vg nb pb vdd vss lulfilt_integrator
+xint3 bp_p bp_n lp_p lp_n lp_p lp_n vcm vg nb vdd vss lulfilt_integrator
 
 * LP node make-up capacitors
 xclp lp_p vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF brings the LP node to the BP node's total, since the drawn integrator is sized for BP

@@ -1,13 +1,0 @@
-# Garbled limits
-
-[[spec]]
-name = "two_sided"
-figure = "trim.gain_db"
-min = -0.5
-max = 0.5
-unit = "dB"
-
-[[spec]
-name = "min_only"
-figure = "cmfb.pm_deg"
-min = 45

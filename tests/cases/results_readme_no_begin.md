@@ -1,4 +1,0 @@
-# Filter block
-
-<!-- results end -->
-Tail.

@@ -1,5 +1,0 @@
-# Filter block
-
-<!-- results end -->
-<!-- results begin -->
-Tail.

@@ -1,6 +1,0 @@
-# Filter block
-
-<!-- results begin -->
-<!-- results end -->
-<!-- results begin -->
-<!-- results end -->
