@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim layout picture build signoff unit test results crossings clean
+.PHONY: all sim layout picture build signoff unit test results crossings sweeps plots clean
 
 all: test
 
@@ -53,6 +53,21 @@ crossings: layout
 	  echo "crossing $$bench at $$corner"; \
 	  signoff sim crossings/lulfilt.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$${bench}_$$corner || status=1; \
 	done; done; exit $$status
+
+# model sweeps over code, vtune, temperature and amplitude, from the tt fit of the model bench
+sweeps: layout
+	signoff sim signoff/lulfilt.toml model --corner tt -j 1 --out build/sweeps/model
+	tclsh scripts/sweeps.tcl build/sweeps/model/spec/model/tt/model_27.f doc/sweeps
+
+# datasheet plots from transistor runs at tt and the model sweeps
+plots: layout
+	signoff sim signoff/lulfilt.toml trim --corner tt --samples 0 -j 1 --out build/plots/trim
+	signoff sim signoff/lulfilt.toml cmfb --corner tt -j 1 --out build/plots/cmfb
+	signoff sim datasheet/lulfilt.toml tuning --corner tt --at temp=0,27,70 -j 3 --out build/plots/tuning
+	tclsh scripts/plots.tcl --trim build/plots/trim/spec/trim/tt --cmfb build/plots/cmfb/spec/cmfb/tt \
+	  --tuning build/plots/tuning/spec/tuning/tt_temp_0.0 --tuning build/plots/tuning/spec/tuning/tt_temp_27.0 \
+	  --tuning build/plots/tuning/spec/tuning/tt_temp_70.0 \
+	  --f0-model doc/sweeps/f0_vtune_model.csv --thd-model doc/sweeps/thd_amplitude_model.csv
 
 clean:
 	rm -rf build

@@ -104,6 +104,8 @@ foreach name 200 2k 20k
   meas ac dc_bp_{$name}_db find gainbp at=0.01
   meas ac fc_bp_{$name}_hz when gainbp=0 fall=1
   meas ac fc_lp_{$name}_hz when gainlp=0 fall=1
+  wrdata loop_bp_{$name}.txt gainbp 180/pi*cph(loopbp)
+  wrdata loop_lp_{$name}.txt gainlp 180/pi*cph(looplp)
   let index = index + 1
 end
 .endc

@@ -75,6 +75,7 @@ foreach name 200 2k 20k
   let edge = peak_{$name} - 3.0103
   meas ac flow_{$name} when bpdb=edge rise=1
   meas ac fhigh_{$name} when bpdb=edge fall=1
+  wrdata response_{$name}.txt lpdb bpdb bpph
   let fzero = fzero_{$name}
   let q = fzero/(fhigh_{$name} - flow_{$name})
   let gain = gain_{$name}

@@ -127,3 +127,21 @@ Wire loads of the drawn cells
 
 Extra capacitance on every MIM unit
    Magic's extraction adds about 71 fF of metal4-over-metal3 capacitance to each MIM unit on top of the kit's capacitor model (a lone 28.5 um unit from the generator). The MIM's top plate lies between those layers at metal4's potential, so most of this is probably counted twice. It put about 0.29 pF more on each output, and with the wiring the whole filter run on the extracted core moved f0_highest from 21.76 kHz to 20.84 kHz at ss_hot and f0_lowest from 178.6 Hz to 168.9 Hz at ff_cold. The units were cut from 28.5 um to 27.75 um (6.57 pF to 6.25 pF a plate), which returns both node totals to 8 pF as extracted. The design is therefore sized to the pessimistic extraction, and silicon would sit a few percent higher in f0, well inside the vtune span. After the cut, f0_highest is 21.74 kHz at ss_hot (range bench, ss_hot, signoff sim of signoff/lulfilt.toml on the extracted core), and the BP node's common-mode margin at the 20 kHz code is 57.7 degrees at ff_cold (cmfb bench, ff_cold, same configuration), against 58.6 degrees on the schematic.
+
+Model
+-----
+
+Model f0 above the transistors with the nodes at vcm
+   The first fit measured each Gm with the transconductor's inputs at vcm. With the law's own f0 and the node capacitances of the same runs, the model stood 1.8 %, 1.7 % and 3.0 % above the transistor filter at the 200 Hz, 2 kHz and 20 kHz codes (model bench block and filter decks at tt, vtune = vcm). Both nodes of the filter sit 1.5 to 1.9 mV above vcm, and Gm follows the common mode of its own inputs by about 1.5 % per mV, so gm2, gm3 and gm4 run lower in the filter than in the block run. The block run now closes one transconductor on itself as gm2 is, reads its output common mode (1.91 mV at the 200 Hz code, against 1.91 mV on the filter's LP node), and the model evaluates gm2, gm3 and gm4 at vcm plus that offset. The model bench then reads -1.13 %, -0.65 % and +1.39 % at tt (signoff sim of the model bench at tt), and -1.27 % to +2.05 % over the five corners.
+
+One capacitance per node
+   The node capacitance at 300 kHz grows with the code, from 7.99 pF to 8.31 pF on the BP node at tt (model bench filter deck), because the bias of the attached gates changes. A single capacitance per node would put the 200 Hz code about 1.5 % low, so the model takes each node's capacitance per code.
+
+Plus signs in the parameter file
+   iverilog reads `+define+NAME=1.2e+05` as two defines split at the second plus, and stopped on the model's first parameter file. The parameters are now written with the exponent's plus left out (1.2e05).
+
+Prediction across temperature
+   Fitted at 0 C and run at 70 C, the model's f0 reads 5.8 to 8.2 % below the transistor filter at 70 C (model bench, f0_err_70c_from_0c_worst_pct at ss_cold, ss_hot, ff_hot and ff_cold). The block runs' I_B rises 2.8 to 9.2 % between 0 C and 70 C at the same corners (ib_rise_0c_to_70c_*_pct), which a fit at one temperature holds constant. The model bench fits at each corner's own temperature, which keeps the model_f0 rows within 2.1 %, and the datasheet states the cross-temperature error.
+
+Planted faults and the model
+   The planted circuit fault copied_leg (tests/faults/copied_leg.patch) makes the 20 kHz leg of the bias mirror a copy of the 2 kHz leg. Applied to a copy of the project, the range bench reads f0_highest of 2838 Hz at ss_hot, and the model bench at tt reads I_B of the 20 kHz code as 8.03 nA (71.7 nA unpatched) and the model's f0 of that code as 2595 Hz (21071 Hz unpatched), still within 0.5 % of the transistor filter, because the model's block runs see the same mirror (`signoff sim` of the range bench at ss_hot and of the model bench at tt on the patched copy). The other planted circuit fault, narrow_replica, reads vg_span_up of 3.6 % at tt (tune bench, same kind of run).

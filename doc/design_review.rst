@@ -35,8 +35,8 @@ The plan was reviewed before any design work by reading the requirements, the pl
    * - R5
      - The Gm law left out the follower's body effect, and the replica follower carried I_B - I_T.
      - serious
-     - The replica tail carries I_B + I_T (1.5 units of nb). The model will fit a and b per corner.
-     - rows model_f0_* (model not built yet)
+     - The replica tail carries I_B + I_T (1.5 units of nb). The model fits a and b per corner from the model bench's own block runs.
+     - rows model_f0_*
    * - R6
      - The integrator gain A was assumed above 150, which the kit's output conductance does not give.
      - serious
@@ -90,13 +90,13 @@ The plan was reviewed before any design work by reading the requirements, the pl
    * - D2
      - a and b of the Gm law both scale with n·Ut/I_B, so a model that moves only the exponent with temperature has a flat f0 over temperature.
      - serious
-     - The model will fit a/T and b/T per code and n from the vtune slope, and its bench predicts 70 C from a 0 C fit.
-     - rows model_f0_* and the model bench's cross-temperature figure (model not built yet)
+     - The model fits a/T and b/T per code and n from the vtune slope, and the model bench fits at 0 C and predicts 70 C at each process corner (f0_err_70c_from_0c_*_pct). The prediction reads 5.8 to 8.2 % low because I_B rises 2.8 to 9.2 % from 0 C to 70 C in the block runs, which a fit at one temperature cannot see. The datasheet states it.
+     - rows model_f0_*; the model bench's f0_err_70c_from_0c_*_pct and ib_rise_0c_to_70c_*_pct at every corner
    * - D3
      - Block runs biased from a bench diode miss the leg mirror's copy error of about 16 %.
      - serious
-     - The model's block runs will take their bias from lulfilt_bias and lulfilt_vgbias with iref at 10 nA.
-     - rows model_f0_* (model not built yet)
+     - The model bench's block runs take nb, nbq, nbi and vg from lulfilt_bias and lulfilt_vgbias with iref at 10 nA and the code pins set, and print I_B (ib_*_na) from a copy of one tail half beside the fit.
+     - rows model_f0_* at every corner
    * - D4
      - A dummy that abuts M1's outer diffusion spans two nets and is not dropped by LVS.
      - minor

@@ -1,0 +1,498 @@
+# lulfilt model bench
+
+set root [pwd]
+source [file join $root scripts model_run.tcl]
+
+set codes {200 2k 20k}
+set targets {200 2000 20000}
+set vcm 0.55
+set tunes {-0.04 -0.03 -0.02 -0.01 0 0.01 0.02 0.03 0.04}
+set differentials {-0.24 -0.2 -0.16 -0.12 -0.08 -0.04 0.04 0.08 0.12 0.16 0.2 0.24}
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc note {message} {
+    puts stderr "model: $message"
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set folder $::env(SIGNOFF_DIR)
+set corner_temp $::env(SIGNOFF_TEMP)
+set vdd $::env(SIGNOFF_VDD)
+
+proc read_text {path} {
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "cannot read $path: $message"
+    }
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Copy the corner's header at another temperature
+
+proc header_at {temp} {
+    global folder
+    set lines {}
+    set found 0
+    foreach line [split [read_text $::env(SIGNOFF_HEADER)] \n] {
+        if {[regexp -nocase {^\s*\.temp\s} $line]} {
+            incr found
+            set line ".temp $temp"
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        fail "the corner header holds $found .temp lines, expected one"
+    }
+    set path [file join $folder header_$temp.spice]
+    write_text $path [join $lines \n]
+    return $path
+}
+
+# Run one deck and keep its log
+
+proc run_deck {name text} {
+    global folder
+    set deck [file join $folder $name.spice]
+    set log [file join $folder $name.log]
+    write_text $deck $text
+    note "running $name"
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice failed on $name (see $log): [lindex [split $message \n] 0]"
+    }
+    set output [read_text $log]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|.*fatal)} $line]} {
+            fail "$name: $line"
+        }
+    }
+    return $output
+}
+
+# Take the numbers of every line that starts with a key
+
+proc rows {output key width} {
+    set result {}
+    foreach line [split $output \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $key} {
+            continue
+        }
+        set values [lrange $fields 1 end]
+        if {[llength $values] != $width} {
+            fail "unparsed line \"$line\""
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || !(abs($value) < Inf)} {
+                fail "unparsed line \"$line\""
+            }
+        }
+        lappend result $values
+    }
+    return $result
+}
+
+# Code pins of one code index
+
+proc code_params {index} {
+    set lines {}
+    foreach bit {0 1 2} {
+        lappend lines "alterparam code$bit = [expr {$bit == $index ? 1 : 0}]"
+    }
+    return [join $lines \n]
+}
+
+# Bias and supply lines of both decks
+
+proc pins_text {} {
+    global vdd vcm
+    return "
+.param vdd=$vdd vcm=$vcm tune=0 code0=0 code1=0 code2=0 vd=0
+vdd vdd 0 {vdd}
+vcmsrc vcmdrive 0 {vcm}
+rcm vcmdrive vcm 10k
+iref 0 iref 10n
+vtune tunedrive 0 {vcm+tune}
+rtune tunedrive vtune 10k
+vcode0 code0drive 0 {code0*vdd}
+vcode1 code1drive 0 {code1*vdd}
+vcode2 code2drive 0 {code2*vdd}
+rcode0 code0drive code0 1k
+rcode1 code1drive code1 1k
+rcode2 code2drive code2 1k
+"
+}
+
+# Gm of the transconductor on each bias line against vtune
+
+proc block_runs {temp} {
+    global codes tunes differentials
+    set header [header_at $temp]
+    set text "* lulfilt transconductor block runs at $temp C
+.include $header
+.include $::env(SIGNOFF_NETLIST)
+[pins_text]
+xbias iref code0 code1 code2 nb nbq nbi pb pbuf vdd 0 lulfilt_bias
+xvg vtune vg nb pb vdd 0 lulfilt_vgbias
+vin incm 0 {vcm}
+"
+    foreach line {nb nbq nbi} {
+        append text "
+vdp$line inp$line incm dc {vd/2} ac 0.5
+vdn$line incm inn$line dc {vd/2} ac 0.5
+x$line inp$line inn$line outp$line outn$line outp$line outn$line vcm vg $line vdd 0 lulfilt_ota
+voutp$line outp$line 0 {vcm}
+voutn$line outn$line 0 {vcm}
+"
+    }
+    append text "
+* one transconductor closed on itself as gm2 is, for the node common mode
+xcm outncm outpcm outpcm outncm outpcm outncm vcm vg nb vdd 0 lulfilt_ota
+
+* copy of one tail half, to read I_B
+xtail1 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtail2 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58
+vtail tail 0 0.2
+
+.control
+set num_threads=1
+"
+    set index 0
+    foreach code $codes {
+        append text "
+[code_params $index]
+alterparam vd = 0
+"
+        foreach tune $tunes {
+            append text "alterparam tune = $tune
+reset
+ac lin 1 1 1
+let gmnb = real(i(voutpnb) - i(voutnnb))/2
+let gmnbq = real(i(voutpnbq) - i(voutnnbq))/2
+let gmnbi = real(i(voutpnbi) - i(voutnnbi))/2
+echo \"gm $index $tune \$&gmnb \$&gmnbq \$&gmnbi\"
+"
+        }
+        append text "alterparam tune = 0
+reset
+op
+let ib = i(vtail)
+echo \"ib $index \$&ib\"
+let dcm = (v(outpcm) + v(outncm))/2 - v(vcm)
+echo \"cm $index \$&dcm\"
+"
+        foreach differential $differentials {
+            append text "alterparam vd = $differential
+reset
+op
+let iout = (i(voutpnb) - i(voutnnb))/2
+echo \"dc $index $differential \$&iout\"
+"
+        }
+        incr index
+    }
+    append text ".endc
+.end
+"
+    set output [run_deck blocks_$temp $text]
+
+    # Collect per code
+    set result [dict create]
+    set index 0
+    foreach code $codes {
+        set gms {}
+        set gmqs {}
+        set gmis {}
+        set currents {}
+        set bias {}
+        foreach row [rows $output gm 5] {
+            lassign $row at tune gm gmq gmi
+            if {$at == $index} {
+                lappend gms [list [expr {$::vcm + $tune}] $gm]
+                lappend gmqs $gmq
+                lappend gmis $gmi
+            }
+        }
+        foreach row [rows $output dc 3] {
+            lassign $row at differential current
+            if {$at == $index} {
+                lappend currents [list $differential $current]
+            }
+        }
+        foreach row [rows $output ib 2] {
+            lassign $row at current
+            if {$at == $index} {
+                lappend bias [expr {abs($current)}]
+            }
+        }
+        set offsets {}
+        foreach row [rows $output cm 2] {
+            lassign $row at offset
+            if {$at == $index} {
+                lappend offsets $offset
+            }
+        }
+        if {[llength $gms] != [llength $tunes] || [llength $currents] != [llength $differentials]
+                || [llength $bias] != 1 || [llength $offsets] != 1} {
+            fail "block run at $temp C: missing figures for the $code code"
+        }
+        dict set result $code [dict create gm $gms gmq $gmqs gmi $gmis dc $currents ib [lindex $bias 0] dcm [lindex $offsets 0]]
+        incr index
+    }
+    return $result
+}
+
+# f0 and node capacitance of the transistor filter at the centre of vtune
+
+proc filter_runs {temp} {
+    global codes targets
+    set header [header_at $temp]
+    set text "* lulfilt filter runs at $temp C
+.include $header
+.include $::env(SIGNOFF_NETLIST)
+.include [file join $::root ip lulfilt.spice]
+.include [file join $::root benches adc_load.spice]
+[pins_text]
+vsigp sigp 0 dc {vcm} ac 0.5
+vsign sign 0 dc {vcm} ac -0.5
+rinp sigp inp 10k
+rinn sign inn 10k
+xdut inp inn lpp lpn bpp bpn vcm vtune iref code0 code1 code2 vdd 0 lulfilt
+xclock track trackb reset 0 adc_clock
+xadclpp lpp track trackb reset vdd 0 adc_load
+xadclpn lpn track trackb reset vdd 0 adc_load
+xadcbpp bpp track trackb reset vdd 0 adc_load
+xadcbpn bpn track trackb reset vdd 0 adc_load
+
+* differential current into one node at a time
+ibpp 0 xdut.bp_p dc 0 ac 0
+ibpn 0 xdut.bp_n dc 0 ac 0
+ilpp 0 xdut.lp_p dc 0 ac 0
+ilpn 0 xdut.lp_n dc 0 ac 0
+
+.control
+set num_threads=1
+let w = 2*pi*300k
+"
+    set index 0
+    foreach code $codes target $targets {
+        set low [expr {$target / 30.0}]
+        set high [expr {$target * 30.0}]
+        append text "
+[code_params $index]
+alter vsigp ac = 0.5
+alter vsign ac = -0.5
+reset
+op
+let cmbp = (v(xdut.bp_p) + v(xdut.bp_n))/2 - v(vcm)
+echo \"cmbp $index \$&cmbp\"
+let cmlp = (v(xdut.lp_p) + v(xdut.lp_n))/2 - v(vcm)
+echo \"cmlp $index \$&cmlp\"
+ac dec 100 $low $high
+let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))
+meas ac fcross when bpph=0 fall=1
+let flow = fcross*0.98
+let fhigh = fcross*1.02
+ac lin 201 \$&flow \$&fhigh
+let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))
+meas ac fzero when bpph=0 fall=1
+echo \"f0 $index \$&fzero\"
+
+alter vsigp ac = 0
+alter vsign ac = 0
+alter ibpp ac = 0.5
+alter ibpn ac = -0.5
+ac lin 1 300k 300k
+let cbp = imag(1/v(xdut.bp_p, xdut.bp_n))/w
+echo \"capbp $index \$&cbp\"
+alter ibpp ac = 0
+alter ibpn ac = 0
+alter ilpp ac = 0.5
+alter ilpn ac = -0.5
+ac lin 1 300k 300k
+let clp = imag(1/v(xdut.lp_p, xdut.lp_n))/w
+echo \"caplp $index \$&clp\"
+alter ilpp ac = 0
+alter ilpn ac = 0
+"
+        incr index
+    }
+    append text ".endc
+.end
+"
+    set output [run_deck filter_$temp $text]
+    set result [dict create]
+    set index 0
+    foreach code $codes {
+        set found 0
+        foreach row [rows $output f0 2] {
+            lassign $row at f0
+            if {$at == $index} {
+                dict set result $code f0 $f0
+                incr found
+            }
+        }
+        foreach key {capbp caplp cmbp cmlp} name {cbp clp cmbp cmlp} {
+            foreach row [rows $output $key 2] {
+                lassign $row at value
+                if {$at == $index} {
+                    dict set result $code $name $value
+                    incr found
+                }
+            }
+        }
+        if {$found != 5} {
+            fail "filter run at $temp C: missing figures for the $code code"
+        }
+        incr index
+    }
+    return $result
+}
+
+# Fit the model's parameters from block and filter runs at one temperature
+
+proc fit_at {temp blocks filter} {
+    global codes vcm
+    set kelvin [expr {$temp + 273.15}]
+    set data [dict create]
+    foreach code $codes {
+        dict set data $code [dict get $blocks $code gm]
+    }
+    if {[catch {modelfit::fit_gm $temp $vcm $data} fit]} {
+        fail "Gm fit at $temp C: $fit"
+    }
+    set params [dict create LULFILT_N [dict get $fit n]]
+    foreach code $codes {
+        set suffix [string toupper $code]
+        set gms {}
+        set centre {}
+        foreach pair [dict get $blocks $code gm] {
+            lappend gms [lindex $pair 1]
+            if {abs([lindex $pair 0] - $vcm) < 1e-6} {
+                set centre [lindex $pair 1]
+            }
+        }
+        if {[catch {
+            set kq [modelfit::ratio [dict get $blocks $code gmq] $gms]
+            set kg [modelfit::ratio [dict get $blocks $code gmi] $gms]
+            set range [modelfit::fit_linear_range $centre [dict get $blocks $code dc]]
+        } message]} {
+            fail "fit of the $code code at $temp C: $message"
+        }
+        dict set params LULFILT_A_T_$suffix [dict get $fit $code a_t]
+        dict set params LULFILT_B_T_$suffix [dict get $fit $code b_t]
+        dict set params LULFILT_KQ_$suffix $kq
+        dict set params LULFILT_KG_$suffix $kg
+        dict set params LULFILT_VL_T_$suffix [expr {$range / $kelvin}]
+        dict set params LULFILT_DCM_T_$suffix [expr {[dict get $blocks $code dcm] / $kelvin}]
+        dict set params LULFILT_C_BP_$suffix [dict get $filter $code cbp]
+        dict set params LULFILT_C_LP_$suffix [dict get $filter $code clp]
+        dict set params fit_max_pct_$code [dict get $fit $code max_pct]
+    }
+    return $params
+}
+
+# Build the model with one set of parameters
+
+proc build_model {name params} {
+    global folder
+    set path [file join $folder $name.f]
+    modelrun::write_params $path $params
+    if {[catch {modelrun::build $path [file join $folder $name.vvp]} image]} {
+        fail $image
+    }
+    return $image
+}
+
+# f0 of the model at each code
+
+proc model_f0 {image params tune temp} {
+    global codes folder vcm
+    set result [dict create]
+    set index 0
+    foreach code $codes {
+        if {[catch {modelrun::f0 $image $folder $params $index [expr {$vcm + $tune}] $vcm $temp} f0]} {
+            fail "model f0 of the $code code at $temp C: $f0"
+        }
+        dict set result $code $f0
+        incr index
+    }
+    return $result
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Runs at the corner's temperature
+
+note "corner $::env(SIGNOFF_CORNER), $corner_temp C, vdd $vdd V"
+set blocks [block_runs $corner_temp]
+set filter [filter_runs $corner_temp]
+set params [fit_at $corner_temp $blocks $filter]
+set image [build_model model_$corner_temp $params]
+set model [model_f0 $image $params 0 $corner_temp]
+
+foreach code $codes {
+    set suffix [string toupper $code]
+    figure ib_${code}_na [expr {1e9 * [dict get $blocks $code ib]}]
+    figure gm_fit_max_${code}_pct [dict get $params fit_max_pct_$code]
+    figure kq_$code [dict get $params LULFILT_KQ_$suffix]
+    figure kg_$code [dict get $params LULFILT_KG_$suffix]
+    figure vl_${code}_mv [expr {1e3 * [dict get $params LULFILT_VL_T_$suffix] * ($corner_temp + 273.15)}]
+    figure node_cm_${code}_mv [expr {1e3 * [dict get $blocks $code dcm]}]
+    figure filter_cm_bp_${code}_mv [expr {1e3 * [dict get $filter $code cmbp]}]
+    figure filter_cm_lp_${code}_mv [expr {1e3 * [dict get $filter $code cmlp]}]
+    figure cbp_${code}_pf [expr {1e12 * [dict get $filter $code cbp]}]
+    figure clp_${code}_pf [expr {1e12 * [dict get $filter $code clp]}]
+}
+figure slope_factor [dict get $params LULFILT_N]
+foreach code $codes {
+    set transistor [dict get $filter $code f0]
+    figure f0_transistor_${code}_hz $transistor
+    figure f0_model_${code}_hz [dict get $model $code]
+    figure f0_err_${code}_pct [modelfit::error_pct [dict get $model $code] $transistor]
+}
+
+# Fit at 0 C and predict 70 C at the same process corner
+
+if {$corner_temp == 0} {
+    set cold_blocks $blocks
+    set cold_params $params
+} else {
+    set cold_blocks [block_runs 0]
+    set cold_params [fit_at 0 $cold_blocks [filter_runs 0]]
+}
+if {$corner_temp == 70} {
+    set hot_blocks $blocks
+    set hot_filter $filter
+} else {
+    set hot_blocks [block_runs 70]
+    set hot_filter [filter_runs 70]
+}
+set cold_image [build_model model_0 $cold_params]
+set predicted [model_f0 $cold_image $cold_params 0 70]
+set errors {}
+foreach code $codes {
+    set error [modelfit::error_pct [dict get $predicted $code] [dict get $hot_filter $code f0]]
+    lappend errors $error
+    figure f0_err_70c_from_0c_${code}_pct $error
+    figure ib_rise_0c_to_70c_${code}_pct [modelfit::error_pct [dict get $hot_blocks $code ib] [dict get $cold_blocks $code ib]]
+}
+figure f0_err_70c_from_0c_worst_pct [modelfit::worst $errors]

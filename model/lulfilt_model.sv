@@ -1,0 +1,207 @@
+// lulfilt biquad model
+
+`timescale 1ns / 1ps
+
+module lulfilt_model #(
+    parameter real N,
+    parameter real C_BP_200,
+    parameter real C_BP_2K,
+    parameter real C_BP_20K,
+    parameter real C_LP_200,
+    parameter real C_LP_2K,
+    parameter real C_LP_20K,
+    parameter real A_T_200,
+    parameter real A_T_2K,
+    parameter real A_T_20K,
+    parameter real B_T_200,
+    parameter real B_T_2K,
+    parameter real B_T_20K,
+    parameter real KQ_200,
+    parameter real KQ_2K,
+    parameter real KQ_20K,
+    parameter real KG_200,
+    parameter real KG_2K,
+    parameter real KG_20K,
+    parameter real VL_T_200,
+    parameter real VL_T_2K,
+    parameter real VL_T_20K,
+    parameter real DCM_T_200,
+    parameter real DCM_T_2K,
+    parameter real DCM_T_20K
+) (
+    input  real        vin,
+    input  logic [2:0] code,
+    input  real        vtune,
+    input  real        vcm,
+    input  real        temp_c,
+    input  real        step,
+    output real        lp,
+    output real        bp
+);
+
+    localparam real BOLTZMANN = 1.380649e-23;
+    localparam real CHARGE = 1.602176634e-19;
+    localparam real ZERO_CELSIUS = 273.15;
+
+    // Bias of the selected code
+    real gm = 0.0;
+    real gm_input = 0.0;
+    real kq = 0.0;
+    real kg = 0.0;
+    real vl = 1.0;
+    real c_bp = 1.0;
+    real c_lp = 1.0;
+
+    // State at the start of the step
+    real start_ns;
+    real vin_start;
+    logic [2:0] last_code = 3'b000;
+    logic tick = 1'b0;
+
+    // Transconductor current, G*VL*tanh(v/VL)
+    function real current(input real conductance, input real voltage);
+        if (conductance == 0.0)
+            current = 0.0;
+        else
+            current = conductance * vl * $tanh(voltage / vl);
+    endfunction
+
+    // C_BP d(bp)/dt = 2 (i1(vin) - i2(bp) - i4(lp))
+    function real bp_slope(input real input_voltage, input real bp_voltage, input real lp_voltage);
+        bp_slope = 2.0 * (current(kg * gm_input, input_voltage) - current(kq * gm, bp_voltage)
+                          - current(gm, lp_voltage)) / c_bp;
+    endfunction
+
+    // C_LP d(lp)/dt = 2 i3(bp)
+    function real lp_slope(input real bp_voltage);
+        lp_slope = 2.0 * current(gm, bp_voltage) / c_lp;
+    endfunction
+
+    // Select the code and evaluate 1/Gm = a + b exp(-(vtune - v_icm)/(n Ut)).
+    // Gm follows the common mode v_icm of its own inputs: gm1 sees vcm, while gm2, gm3
+    // and gm4 see the nodes, which sit dcm above vcm.
+    task set_bias;
+        logic biased;
+        real a_t;
+        real b_t;
+        real vl_t;
+        real dcm_t;
+        real dcm;
+        real kelvin;
+        real thermal;
+        begin
+            biased = 1'b1;
+            case (code)
+                3'b001: begin
+                    a_t = A_T_200;
+                    b_t = B_T_200;
+                    kq = KQ_200;
+                    kg = KG_200;
+                    vl_t = VL_T_200;
+                    dcm_t = DCM_T_200;
+                    c_bp = C_BP_200;
+                    c_lp = C_LP_200;
+                end
+                3'b010: begin
+                    a_t = A_T_2K;
+                    b_t = B_T_2K;
+                    kq = KQ_2K;
+                    kg = KG_2K;
+                    vl_t = VL_T_2K;
+                    dcm_t = DCM_T_2K;
+                    c_bp = C_BP_2K;
+                    c_lp = C_LP_2K;
+                end
+                3'b100: begin
+                    a_t = A_T_20K;
+                    b_t = B_T_20K;
+                    kq = KQ_20K;
+                    kg = KG_20K;
+                    vl_t = VL_T_20K;
+                    dcm_t = DCM_T_20K;
+                    c_bp = C_BP_20K;
+                    c_lp = C_LP_20K;
+                end
+                default:
+                    biased = 1'b0;
+            endcase
+
+            // Warn each time the code turns to a value that is neither one-hot nor zero
+            if (!biased && code !== 3'b000 && code !== last_code)
+                $fdisplay(32'h8000_0002, "lulfilt_model: warning: code %b at %g s is not one-hot, every transconductor is unbiased",
+                          code, $realtime * 1.0e-9);
+            last_code = code;
+
+            kelvin = temp_c + ZERO_CELSIUS;
+            thermal = BOLTZMANN * kelvin / CHARGE;
+            if (biased) begin
+                dcm = dcm_t * kelvin;
+                gm_input = 1.0 / (a_t * kelvin + b_t * kelvin * $exp(-(vtune - vcm) / (N * thermal)));
+                gm = 1.0 / (a_t * kelvin + b_t * kelvin * $exp(-(vtune - vcm - dcm) / (N * thermal)));
+                vl = vl_t * kelvin;
+            end else begin
+                gm = 0.0;
+                gm_input = 0.0;
+            end
+        end
+    endtask
+
+    // Advance both nodes by one classical Runge-Kutta step.
+    // At 500 steps a period it holds f0 and Q far inside 0.01 %, where explicit Euler moves the
+    // BP gain at f0 by more than 1 %.
+    task advance;
+        real h;
+        real vin_middle;
+        real bp_1, bp_2, bp_3, bp_4;
+        real lp_1, lp_2, lp_3, lp_4;
+        begin
+            h = ($realtime - start_ns) * 1.0e-9;
+            set_bias;
+
+            // The input is known only at the ends of the step, so the midpoint stages take the mean.
+            // This lowers the gain by (2 pi f h)^2 / 12, about 1.3e-5 at 500 steps a period.
+            vin_middle = 0.5 * (vin_start + vin);
+
+            bp_1 = bp_slope(vin_start, bp, lp);
+            lp_1 = lp_slope(bp);
+            bp_2 = bp_slope(vin_middle, bp + 0.5 * h * bp_1, lp + 0.5 * h * lp_1);
+            lp_2 = lp_slope(bp + 0.5 * h * bp_1);
+            bp_3 = bp_slope(vin_middle, bp + 0.5 * h * bp_2, lp + 0.5 * h * lp_2);
+            lp_3 = lp_slope(bp + 0.5 * h * bp_2);
+            bp_4 = bp_slope(vin, bp + h * bp_3, lp + h * lp_3);
+            lp_4 = lp_slope(bp + h * bp_3);
+
+            bp = bp + h / 6.0 * (bp_1 + 2.0 * bp_2 + 2.0 * bp_3 + bp_4);
+            lp = lp + h / 6.0 * (lp_1 + 2.0 * lp_2 + 2.0 * lp_3 + lp_4);
+            start_ns = $realtime;
+            vin_start = vin;
+        end
+    endtask
+
+    // Read the inputs after the active region, so a driver that writes them at this instant
+    // is seen whatever the order of the processes.
+    task await_inputs;
+        begin
+            tick <= !tick;
+            @(tick);
+        end
+    endtask
+
+    // Step at the rate the testbench sets
+    initial begin
+        lp = 0.0;
+        bp = 0.0;
+        wait (step > 0.0);
+        await_inputs;
+        start_ns = $realtime;
+        vin_start = vin;
+        forever begin
+            if (!(step >= 1.0e-12))
+                $fatal(1, "lulfilt_model: step %g s is below the 1 ps time precision", step);
+            #(step * 1.0e9);
+            await_inputs;
+            advance;
+        end
+    end
+
+endmodule

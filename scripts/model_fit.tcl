@@ -1,0 +1,529 @@
+# Behavioural model fits
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches tone.tcl]
+
+namespace eval modelfit {
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+    variable slope_low 1.0
+    variable slope_high 2.5
+    variable slope_margin 0.01
+    variable range_low 1e-3
+    variable range_high 10.0
+    variable golden_steps 60
+    variable gm_points 4
+    variable gm_residual_pct 2.0
+    variable range_points 5
+    variable ratio_spread 0.02
+    variable widen_factor 1.5
+    variable widen_steps 12
+    variable f0_tolerance 1e-5
+    variable f0_evaluations 60
+}
+
+proc modelfit::fail {message} {
+    return -code error -errorcode {MODELFIT FAIL} $message
+}
+
+# Parse one finite number or fail with its label
+
+proc modelfit::number {label text} {
+    set value [tone::parse_number $text]
+    if {$value eq ""} {
+        fail "$label \"$text\" is not a finite number"
+    }
+    return $value
+}
+
+# Read a table of numbers under a fixed header
+
+proc modelfit::read_table {path names} {
+    set names [regexp -all -inline {\S+} $names]
+    if {[llength $names] == 0} {
+        fail "no column names given for $path"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "cannot read $path: $message"
+    }
+
+    # Trim only the end, so a blank line between rows is still an error
+    set lines [split [string trimright $text] \n]
+    if {[llength $lines] == 0 || [string trim [lindex $lines 0]] eq ""} {
+        fail "$path: no header line"
+    }
+
+    # Check the header
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $header] != [llength $names]} {
+        fail "$path: header has [llength $header] names ($header), expected [llength $names] ($names)"
+    }
+    set column 0
+    foreach found $header expected $names {
+        incr column
+        if {$found ne $expected} {
+            fail "$path: header column $column is \"$found\", expected \"$expected\""
+        }
+    }
+
+    # Parse the rows
+    set rows {}
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            fail "$path line $line_number: expected [llength $names] numbers, got \"[string trim $line]\""
+        }
+        set row {}
+        foreach word $words name $names {
+            set value [tone::parse_number $word]
+            if {$value eq ""} {
+                fail "$path line $line_number: $name \"$word\" is not a finite number"
+            }
+            lappend row $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        fail "$path: no data rows below the header"
+    }
+    return $rows
+}
+
+# Minimize a function of one variable by golden section
+
+proc modelfit::golden {command low high steps} {
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set left [expr {$high - $ratio * ($high - $low)}]
+    set right [expr {$low + $ratio * ($high - $low)}]
+    set left_value [{*}$command $left]
+    set right_value [{*}$command $right]
+    for {set step 0} {$step < $steps} {incr step} {
+        if {$left_value <= $right_value} {
+            set high $right
+            set right $left
+            set right_value $left_value
+            set left [expr {$high - $ratio * ($high - $low)}]
+            set left_value [{*}$command $left]
+        } else {
+            set low $left
+            set left $right
+            set left_value $right_value
+            set right [expr {$low + $ratio * ($high - $low)}]
+            set right_value [{*}$command $right]
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Fit a and b of one code at a given slope factor
+
+proc modelfit::fit_code {code offsets gms slope thermal} {
+    # Minimize the sum of (Gm * (a + b * x) - 1)^2, which is the relative error of Gm to
+    # first order. Solve it by Gram-Schmidt on the columns Gm and Gm * x.
+    set first {}
+    set second {}
+    foreach offset $offsets gm $gms {
+        lappend first $gm
+        lappend second [expr {$gm * exp(-$offset / ($slope * $thermal))}]
+    }
+    set first_norm 0.0
+    set second_norm 0.0
+    set cross 0.0
+    foreach u $first w $second {
+        set first_norm [expr {$first_norm + $u * $u}]
+        set second_norm [expr {$second_norm + $w * $w}]
+        set cross [expr {$cross + $u * $w}]
+    }
+    set first_norm [expr {sqrt($first_norm)}]
+    set second_norm [expr {sqrt($second_norm)}]
+    set r12 [expr {$cross / $first_norm}]
+
+    # Project the exponential column off the constant one
+    set orthogonal {}
+    set r22 0.0
+    foreach u $first w $second {
+        set value [expr {$w - $r12 * $u / $first_norm}]
+        lappend orthogonal $value
+        set r22 [expr {$r22 + $value * $value}]
+    }
+    set r22 [expr {sqrt($r22)}]
+    if {$r22 <= 1e-9 * $second_norm} {
+        fail "code $code: the vtune points do not separate a from b (too narrow a vtune span)"
+    }
+
+    # Solve the triangular system for a target of one at every point
+    set c1 0.0
+    set c2 0.0
+    foreach u $first value $orthogonal {
+        set c1 [expr {$c1 + $u / $first_norm}]
+        set c2 [expr {$c2 + $value / $r22}]
+    }
+    set b [expr {$c2 / $r22}]
+    set a [expr {($c1 - $r12 * $b) / $first_norm}]
+
+    set squares 0.0
+    foreach u $first w $second {
+        set squares [expr {$squares + ($a * $u + $b * $w - 1.0) ** 2}]
+    }
+    return [list $a $b $squares]
+}
+
+proc modelfit::slope_error {samples thermal slope} {
+    set total 0.0
+    dict for {code sample} $samples {
+        lassign $sample offsets gms
+        set total [expr {$total + [lindex [fit_code $code $offsets $gms $slope $thermal] 2]}]
+    }
+    return $total
+}
+
+# Fit 1/Gm = a + b * exp(-(vtune - vcm) / (n * Ut)) over every code
+
+proc modelfit::fit_gm {temp_c vcm data} {
+    variable boltzmann
+    variable charge
+    variable slope_low
+    variable slope_high
+    variable slope_margin
+    variable golden_steps
+    variable gm_points
+    variable gm_residual_pct
+
+    set temp_c [number "temperature" $temp_c]
+    set vcm [number "vcm" $vcm]
+    set kelvin [expr {$temp_c + 273.15}]
+    if {$kelvin <= 0} {
+        fail "temperature $temp_c C is below absolute zero"
+    }
+    set thermal [expr {$boltzmann * $kelvin / $charge}]
+    if {[catch {dict size $data} size]} {
+        fail "Gm data is not a dict of code and points"
+    }
+    if {$size == 0} {
+        fail "Gm data holds no code"
+    }
+
+    # Check the points of every code
+    set samples [dict create]
+    dict for {code points} $data {
+        if {$code eq "n"} {
+            fail "code name n clashes with the slope factor in the result"
+        }
+        if {[llength $points] < $gm_points} {
+            fail "code $code has [llength $points] points, at least $gm_points are needed"
+        }
+        set offsets {}
+        set gms {}
+        set index 0
+        foreach point $points {
+            incr index
+            if {[llength $point] != 2} {
+                fail "code $code point $index: expected vtune and Gm, got \"$point\""
+            }
+            lassign $point vtune_text gm_text
+            set vtune [number "code $code point $index vtune" $vtune_text]
+            set gm [number "code $code point $index Gm" $gm_text]
+            if {$gm <= 0} {
+                fail "code $code point $index: Gm $gm S is not positive"
+            }
+            lappend offsets [expr {$vtune - $vcm}]
+            lappend gms $gm
+        }
+        dict set samples $code [list $offsets $gms]
+    }
+
+    # Search the shared slope factor
+    set slope [golden [list [namespace current]::slope_error $samples $thermal] \
+        $slope_low $slope_high $golden_steps]
+    if {$slope - $slope_low < $slope_margin || $slope_high - $slope < $slope_margin} {
+        fail [format "slope factor n ends at %.4f, within %g of the search bound (%g to %g)" \
+            $slope $slope_margin $slope_low $slope_high]
+    }
+
+    # Refit every code at that slope and check its residuals
+    set result [dict create n $slope]
+    dict for {code sample} $samples {
+        lassign $sample offsets gms
+        lassign [fit_code $code $offsets $gms $slope $thermal] a b
+        if {$a < 0} {
+            fail [format "code %s: a is negative (%.4g ohm) at n = %.4f" $code $a $slope]
+        }
+        if {$b < 0} {
+            fail [format "code %s: b is negative (%.4g ohm) at n = %.4f" $code $b $slope]
+        }
+        set squares 0.0
+        set largest 0.0
+        foreach offset $offsets gm $gms {
+            set inverse [expr {$a + $b * exp(-$offset / ($slope * $thermal))}]
+            if {$inverse <= 0} {
+                fail "code $code: the fitted 1/Gm is not positive"
+            }
+            set error [expr {100.0 * (1.0 / ($inverse * $gm) - 1.0)}]
+            set squares [expr {$squares + $error ** 2}]
+            set largest [expr {max($largest, abs($error))}]
+        }
+        set rms [expr {sqrt($squares / [llength $gms])}]
+        if {$largest > $gm_residual_pct} {
+            fail [format "code %s: Gm residual reaches %.3f %%, above %g %% (n = %.4f)" \
+                $code $largest $gm_residual_pct $slope]
+        }
+        dict set result $code [dict create a $a b $b a_t [expr {$a / $kelvin}] \
+            b_t [expr {$b / $kelvin}] rms_pct $rms max_pct $largest]
+    }
+    return $result
+}
+
+proc modelfit::range_error {gm voltages currents log_range} {
+    set range [expr {exp($log_range)}]
+    set total 0.0
+    foreach voltage $voltages current $currents {
+        set total [expr {$total + ($current - $gm * $range * tanh($voltage / $range)) ** 2}]
+    }
+    return $total
+}
+
+# Fit VL in i = GM * VL * tanh(vd / VL)
+
+proc modelfit::fit_linear_range {gm points} {
+    variable range_low
+    variable range_high
+    variable golden_steps
+    variable range_points
+
+    set gm [number "GM" $gm]
+    if {$gm <= 0} {
+        fail "GM $gm S is not positive"
+    }
+    if {[llength $points] < $range_points} {
+        fail "[llength $points] points, at least $range_points are needed to fit VL"
+    }
+
+    # Check every point, leaving the sign of the current at vd = 0 free for the offset
+    set voltages {}
+    set currents {}
+    set index 0
+    foreach point $points {
+        incr index
+        if {[llength $point] != 2} {
+            fail "point $index: expected vd and i, got \"$point\""
+        }
+        lassign $point voltage_text current_text
+        set voltage [number "point $index vd" $voltage_text]
+        set current [number "point $index i" $current_text]
+        if {$voltage != 0 && !($current * $voltage > 0)} {
+            fail "point $index: current $current A at vd $voltage V does not have the sign of vd"
+        }
+        lappend voltages $voltage
+        lappend currents $current
+    }
+
+    # Search VL on a log scale
+    set log_low [expr {log($range_low)}]
+    set log_high [expr {log($range_high)}]
+    set log_range [golden [list [namespace current]::range_error $gm $voltages $currents] \
+        $log_low $log_high $golden_steps]
+    set range [expr {exp($log_range)}]
+    if {$log_range - $log_low < 0.01 || $log_high - $log_range < 0.01} {
+        fail [format "VL ends at %.4g V, on the bound of its search (%g V to %g V)" \
+            $range $range_low $range_high]
+    }
+    return $range
+}
+
+# Average element-wise ratios that must agree within 2 %
+
+proc modelfit::ratio {numerators denominators} {
+    variable ratio_spread
+    if {[llength $numerators] != [llength $denominators]} {
+        fail "[llength $numerators] numerators against [llength $denominators] denominators"
+    }
+    if {[llength $numerators] == 0} {
+        fail "no values to divide"
+    }
+    set ratios {}
+    set index 0
+    foreach numerator_text $numerators denominator_text $denominators {
+        incr index
+        set numerator [number "numerator $index" $numerator_text]
+        set denominator [number "denominator $index" $denominator_text]
+        if {$numerator <= 0 || $denominator <= 0} {
+            fail "pair $index ($numerator / $denominator) is not positive"
+        }
+        lappend ratios [expr {$numerator / $denominator}]
+    }
+    set total 0.0
+    foreach value $ratios {
+        set total [expr {$total + $value}]
+    }
+    set mean [expr {$total / [llength $ratios]}]
+    set spread [expr {[tcl::mathfunc::max {*}$ratios] - [tcl::mathfunc::min {*}$ratios]}]
+    if {$spread > $ratio_spread * $mean} {
+        fail [format "ratios spread by %.2f %% of their mean %.6g, above %g %%" \
+            [expr {100.0 * $spread / $mean}] $mean [expr {100.0 * $ratio_spread}]]
+    }
+    return $mean
+}
+
+# Measure the output phase of a wrdata record at one tone
+
+proc modelfit::tone_phase {path tone periods start clock} {
+    set tone [number "TONE" $tone]
+    set start [number "START" $start]
+    set clock [number "CLOCK" $clock]
+    if {![regexp {^[0-9]+$} $periods]} {
+        fail "PERIODS must be a whole number, not \"$periods\""
+    }
+    if {$clock <= 0} {
+        fail "CLOCK must be above 0 Hz, not $clock"
+    }
+
+    # Sample half a clock period after each edge, which is tone.tcl's own 50 us at
+    # 10 kHz, because its fixed default would lie outside the period above 20 kHz.
+    set wave [tone::read_wave $path]
+    set result [tone::measure $wave $start $tone [scan $periods %d] $clock [expr {0.5 / $clock}]]
+    return [dict get $result figures phase_deg]
+}
+
+proc modelfit::phase_at {command frequency} {
+    if {[catch {uplevel #0 [list {*}$command $frequency]} value]} {
+        fail "phase command failed at $frequency Hz: $value"
+    }
+    set phase [tone::parse_number $value]
+    if {$phase eq ""} {
+        fail "phase command returned \"$value\" at $frequency Hz, not a number of degrees"
+    }
+    return $phase
+}
+
+# Find where a band-pass phase falls through zero
+
+proc modelfit::find_f0 {command guess} {
+    variable widen_factor
+    variable widen_steps
+    variable f0_tolerance
+    variable f0_evaluations
+
+    set guess [number "F_GUESS" $guess]
+    if {$guess <= 0} {
+        fail "F_GUESS $guess Hz is not positive"
+    }
+    if {[llength $command] == 0} {
+        fail "no phase command given"
+    }
+
+    # Widen from the guess toward the crossing
+    set phase [phase_at $command $guess]
+    set count 1
+    if {$phase == 0} {
+        return [dict create f0 $guess count $count]
+    }
+    set factor [expr {$phase > 0 ? $widen_factor : 1.0 / $widen_factor}]
+    set frequency $guess
+    set crossed 0
+    for {set step 0} {$step < $widen_steps} {incr step} {
+        set next [expr {$frequency * $factor}]
+        set next_phase [phase_at $command $next]
+        incr count
+        if {$next_phase == 0} {
+            return [dict create f0 $next count $count]
+        }
+        if {($next_phase > 0) != ($phase > 0)} {
+            set crossed 1
+            break
+        }
+        set frequency $next
+        set phase $next_phase
+    }
+    if {!$crossed} {
+        fail [format "phase keeps its sign (%.4g deg) from %.6g Hz to %.6g Hz, no zero crossing found" \
+            $next_phase $guess $next]
+    }
+
+    # Hold the positive phase at the low end, in log frequency
+    if {$phase > 0} {
+        set low [expr {log($frequency)}]
+        set low_phase $phase
+        set high [expr {log($next)}]
+        set high_phase $next_phase
+    } else {
+        set low [expr {log($next)}]
+        set low_phase $next_phase
+        set high [expr {log($frequency)}]
+        set high_phase $phase
+    }
+
+    # Narrow by ITP steps (Oliveira and Takahashi), which take the secant point when it
+    # helps and still shrink the bracket at least as fast as bisection in the worst case.
+    set half_width [expr {0.49 * log(1.0 + $f0_tolerance)}]
+    set width [expr {$high - $low}]
+    set limit [expr {int(ceil(log($width / (2.0 * $half_width)) / log(2.0))) + 1}]
+    set truncation [expr {0.2 / $width}]
+    set iteration 0
+    while {exp($high - $low) - 1.0 >= $f0_tolerance} {
+        if {$count >= $f0_evaluations} {
+            fail [format "no f0 within %d phase evaluations (bracket %.8g Hz to %.8g Hz)" \
+                $f0_evaluations [expr {exp($low)}] [expr {exp($high)}]]
+        }
+        set middle [expr {($low + $high) / 2.0}]
+        set reach [expr {$half_width * 2.0 ** ($limit - $iteration) - ($high - $low) / 2.0}]
+        set shift [expr {$truncation * ($high - $low) ** 2}]
+        set secant [expr {($high_phase * $low - $low_phase * $high) / ($high_phase - $low_phase)}]
+        set side [expr {$middle >= $secant ? 1.0 : -1.0}]
+        set point [expr {$shift <= abs($middle - $secant) ? $secant + $side * $shift : $middle}]
+        if {abs($point - $middle) > $reach} {
+            set point [expr {$middle - $side * $reach}]
+        }
+        set point_phase [phase_at $command [expr {exp($point)}]]
+        incr count
+        incr iteration
+        if {$point_phase > 0} {
+            set low $point
+            set low_phase $point_phase
+        } elseif {$point_phase < 0} {
+            set high $point
+            set high_phase $point_phase
+        } else {
+            return [dict create f0 [expr {exp($point)}] count $count]
+        }
+    }
+
+    # Report the secant point of the final bracket
+    set secant [expr {($high_phase * $low - $low_phase * $high) / ($high_phase - $low_phase)}]
+    set secant [expr {min(max($secant, $low), $high)}]
+    return [dict create f0 [expr {exp($secant)}] count $count]
+}
+
+proc modelfit::error_pct {model reference} {
+    set model [number "model" $model]
+    set reference [number "reference" $reference]
+    if {$reference <= 0} {
+        fail "reference $reference is not positive"
+    }
+    return [expr {100.0 * ($model / $reference - 1.0)}]
+}
+
+# Pick the value of largest magnitude, keeping its sign
+
+proc modelfit::worst {values} {
+    if {[llength $values] == 0} {
+        fail "no values to compare"
+    }
+    set result ""
+    set index 0
+    foreach text $values {
+        incr index
+        set value [number "value $index" $text]
+        if {$result eq "" || abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}

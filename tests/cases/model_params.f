@@ -1,0 +1,26 @@
+# lulfilt model test parameters
++define+LULFILT_N=1.3
++define+LULFILT_C_BP_200=8.0e-12
++define+LULFILT_C_BP_2K=8.2e-12
++define+LULFILT_C_BP_20K=8.3e-12
++define+LULFILT_C_LP_200=7.8e-12
++define+LULFILT_C_LP_2K=8.1e-12
++define+LULFILT_C_LP_20K=8.2e-12
++define+LULFILT_A_T_200=2.665334e5
++define+LULFILT_A_T_2K=2.665334e4
++define+LULFILT_A_T_20K=2.665334e3
++define+LULFILT_B_T_200=3.998001e5
++define+LULFILT_B_T_2K=3.998001e4
++define+LULFILT_B_T_20K=3.998001e3
++define+LULFILT_KQ_200=0.98
++define+LULFILT_KQ_2K=1.02
++define+LULFILT_KQ_20K=0.97
++define+LULFILT_KG_200=1.03
++define+LULFILT_KG_2K=0.99
++define+LULFILT_KG_20K=1.04
++define+LULFILT_VL_T_200=3.33e-4
++define+LULFILT_VL_T_2K=3.40e-4
++define+LULFILT_VL_T_20K=3.25e-4
++define+LULFILT_DCM_T_200=6.4e-6
++define+LULFILT_DCM_T_2K=5.6e-6
++define+LULFILT_DCM_T_20K=4.9e-6

@@ -1,0 +1,289 @@
+# Model fit tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set scratch [file join /tmp lulfilt_model_fit_[pid]]
+file mkdir $scratch
+source [file join $root scripts model_fit.tcl]
+
+set pi [expr {acos(-1)}]
+
+# Known Gm law at 27 C, a and b in ohms for each code
+
+set temp_c 27.0
+set kelvin [expr {$temp_c + 273.15}]
+set vcm 0.55
+set slope 1.35
+set laws {200 {3.0e8 5.0e8} 2K {3.1e7 4.8e7} 20K {2.9e6 5.2e6}}
+
+proc check_error {pattern body} {
+    if {![catch {uplevel 1 $body} message]} {
+        error "no error, expected \"$pattern\""
+    }
+    check_match "message" $pattern $message
+}
+
+# Make nine vtune points from vcm - 40 mV to vcm + 40 mV, sign -1 flipping the exponent
+
+proc gm_points {a b {sign 1}} {
+    global kelvin vcm slope
+    set thermal [expr {1.380649e-23 * $kelvin / 1.602176634e-19}]
+    set points {}
+    for {set index -4} {$index <= 4} {incr index} {
+        set vtune [expr {$vcm + 0.01 * $index}]
+        set inverse [expr {$a + $b * exp(-$sign * ($vtune - $vcm) / ($slope * $thermal))}]
+        lappend points [list $vtune [expr {1.0 / $inverse}]]
+    }
+    return $points
+}
+
+proc gm_data {{sign 1} {doubled ""}} {
+    global laws
+    set data [dict create]
+    dict for {code law} $laws {
+        lassign $law a b
+        if {$code eq $doubled} {
+            set b [expr {2.0 * $b}]
+        }
+        dict set data $code [gm_points $a $b $sign]
+    }
+    return $data
+}
+
+# Compare a fit with the known law, a and b to 0.1 % and n to 0.001
+
+proc check_law {fit {codes ""}} {
+    global laws slope kelvin
+    if {$codes eq ""} {
+        set codes [dict keys $laws]
+    }
+    check_near "n" [dict get $fit n] $slope 0.001
+    foreach code $codes {
+        lassign [dict get $laws $code] a b
+        check_near "$code a" [dict get $fit $code a] $a [expr {1e-3 * $a}]
+        check_near "$code b" [dict get $fit $code b] $b [expr {1e-3 * $b}]
+        check_near "$code a_t" [dict get $fit $code a_t] [expr {$a / $kelvin}] [expr {1e-3 * $a / $kelvin}]
+        check_near "$code b_t" [dict get $fit $code b_t] [expr {$b / $kelvin}] [expr {1e-3 * $b / $kelvin}]
+        check_near "$code max_pct" [dict get $fit $code max_pct] 0.0 0.01
+    }
+}
+
+# Gm law fit
+
+test model_fit.gm_known {
+    check_law [modelfit::fit_gm $temp_c $vcm [gm_data]]
+}
+
+test model_fit.gm_flipped_exponent {
+    if {![catch {modelfit::fit_gm $temp_c $vcm [gm_data -1]} fit]} {
+        check_error "*" {check_law $fit}
+    }
+}
+
+test model_fit.gm_doubled_b {
+    set fit [modelfit::fit_gm $temp_c $vcm [gm_data 1 2K]]
+    check_error "2K b is *" {check_law $fit}
+    check_near "2K b" [dict get $fit 2K b] 9.6e7 9.6e4
+    check_law $fit {200 20K}
+}
+
+test model_fit.gm_three_points {
+    set data [gm_data]
+    dict set data 2K [lrange [dict get $data 2K] 0 2]
+    check_error "code 2K has 3 points, at least 4*" {modelfit::fit_gm $temp_c $vcm $data}
+}
+
+test model_fit.gm_negative {
+    set data [gm_data]
+    dict set data 20K [lreplace [dict get $data 20K] 5 5 {0.56 -1e-7}]
+    check_error "code 20K point 6: Gm * is not positive" {modelfit::fit_gm $temp_c $vcm $data}
+}
+
+test model_fit.gm_word {
+    set data [gm_data]
+    dict set data 200 [lreplace [dict get $data 200] 2 2 {0.53 high}]
+    check_error "code 200 point 3 Gm \"high\" is not a finite number" \
+        {modelfit::fit_gm $temp_c $vcm $data}
+}
+
+# Tables
+
+test model_fit.table_good {
+    set rows [modelfit::read_table [file join $cases model_fit_good.txt] {vtune gm}]
+    check_equal "rows" [llength $rows] 9
+    check_near "first vtune" [lindex $rows 0 0] 0.51 1e-12
+    check_near "last Gm" [lindex $rows end 1] 2.161399875476e-08 1e-20
+    set fit [modelfit::fit_gm $temp_c $vcm [dict create 2K $rows]]
+    check_law $fit 2K
+}
+
+test model_fit.table_missing_file {
+    check_error "cannot read *absent.txt" \
+        {modelfit::read_table [file join $scratch absent.txt] {vtune gm}}
+}
+
+foreach {name pattern} {
+    garbled "*line 6: gm \"2.1e-8x\" is not a finite number"
+    nan_value "*line 6: gm \"nan\" is not a finite number"
+    extra_column "*line 6: expected 2 numbers, got *"
+    blank_line "*line 6: expected 2 numbers, got \"\""
+    missing_column "*header has 1 names (vtune), expected 2 (vtune gm)"
+    swapped_header "*header column 1 is \"gm\", expected \"vtune\""
+    header_only "*no data rows*"
+} {
+    test model_fit.table_$name [list check_error $pattern \
+        [list modelfit::read_table [file join $cases model_fit_$name.txt] {vtune gm}]]
+}
+
+# Linear range fit
+
+proc range_points {gm range} {
+    lmap voltage {-0.3 -0.2 -0.12 -0.06 -0.02 0.0 0.02 0.06 0.12 0.2 0.3} {
+        list $voltage [expr {$gm * $range * tanh($voltage / $range)}]
+    }
+}
+
+test model_fit.range_known {
+    check_near "VL" [modelfit::fit_linear_range 20e-9 [range_points 20e-9 0.12]] 0.12 1.2e-4
+}
+
+test model_fit.range_wrong_sign {
+    set points [range_points 20e-9 0.12]
+    lset points 8 1 [expr {-[lindex $points 8 1]}]
+    check_error "point 9: current * does not have the sign of vd" \
+        {modelfit::fit_linear_range 20e-9 $points}
+}
+
+test model_fit.range_on_bound {
+    set points [lmap voltage {-0.02 -0.01 0.0 0.01 0.02} {list $voltage [expr {20e-9 * $voltage}]}]
+    check_error "VL ends at *bound*" {modelfit::fit_linear_range 20e-9 $points}
+}
+
+test model_fit.range_four_points {
+    check_error "4 points, at least 5*" \
+        {modelfit::fit_linear_range 20e-9 [lrange [range_points 20e-9 0.12] 0 3]}
+}
+
+# Ratios
+
+test model_fit.ratio_mean {
+    check_near "mean" [modelfit::ratio {2.0 4.0 6.06} {1.0 2.0 3.0}] [expr {6.02 / 3.0}] 1e-12
+}
+
+test model_fit.ratio_lengths {
+    check_error "3 numerators against 2 denominators" {modelfit::ratio {1 2 3} {1 2}}
+}
+
+test model_fit.ratio_spread {
+    check_error "ratios spread by 5.00 %*" {modelfit::ratio {0.975 1.025} {1.0 1.0}}
+}
+
+test model_fit.ratio_zero {
+    check_error "pair 2 * is not positive" {modelfit::ratio {1.0 0.0} {1.0 1.0}}
+}
+
+# Band-pass f0 search
+
+proc bandpass_phase {f0 quality frequency} {
+    global pi
+    set ratio [expr {$frequency / $f0}]
+    expr {90.0 - atan2($ratio / $quality, 1.0 - $ratio ** 2) * 180.0 / $pi}
+}
+
+proc counted_phase {frequency} {
+    incr ::evaluations
+    bandpass_phase 1234.5 1.0 $frequency
+}
+
+foreach {name guess} {low 864.15 high 1604.85} {
+    test model_fit.f0_from_$name [string map [list GUESS $guess] {
+        set ::evaluations 0
+        set result [modelfit::find_f0 counted_phase GUESS]
+        check_near "f0" [dict get $result f0] 1234.5 0.12345
+        check_equal "count" [dict get $result count] $::evaluations
+        if {$::evaluations > 60} {
+            error "$::evaluations evaluations, expected at most 60"
+        }
+    }]
+}
+
+proc flat_phase {frequency} {
+    return 45.0
+}
+
+proc word_phase {frequency} {
+    return ten
+}
+
+proc broken_phase {frequency} {
+    error "simulation did not converge"
+}
+
+test model_fit.f0_no_crossing {
+    check_error "phase keeps its sign*no zero crossing*" {modelfit::find_f0 flat_phase 1000}
+}
+
+test model_fit.f0_word {
+    check_error "phase command returned \"ten\"*" {modelfit::find_f0 word_phase 1000}
+}
+
+test model_fit.f0_command_error {
+    check_error "phase command failed at 1000* Hz: simulation did not converge" \
+        {modelfit::find_f0 broken_phase 1000}
+}
+
+# Tone phase from a written record
+
+proc phase_record {name tone periods step phase} {
+    global scratch pi
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts $channel " time            v(bpp,bpn)      v(sigp,sign)"
+    set count [expr {round($periods / $tone / $step)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
+        set angle [expr {2.0 * $pi * $tone * $time}]
+        puts $channel [format " %.12e  %.12e  %.12e" $time \
+            [expr {0.02 * sin($angle + $phase * $pi / 180.0)}] [expr {0.03 * sin($angle)}]]
+    }
+    close $channel
+    return $path
+}
+
+test model_fit.tone_lead {
+    set path [phase_record lead.dat 1000.0 4 2e-6 20.0]
+    check_near "phase" [modelfit::tone_phase $path 1000 4 0 10000] 20.0 0.05
+}
+
+test model_fit.tone_lag {
+    set path [phase_record lag.dat 1000.0 4 2e-6 -20.0]
+    check_near "phase" [modelfit::tone_phase $path 1000 4 0 10000] -20.0 0.05
+}
+
+test model_fit.tone_fast_clock {
+    set path [phase_record fast.dat 10000.0 4 2e-7 20.0]
+    check_near "phase" [modelfit::tone_phase $path 10000 4 0 50000] 20.0 0.05
+}
+
+test model_fit.tone_missing_file {
+    check_error "cannot read *absent.dat" \
+        {modelfit::tone_phase [file join $scratch absent.dat] 1000 4 0 10000}
+}
+
+# Error and worst value
+
+test model_fit.error_pct {
+    check_near "error" [modelfit::error_pct 1.02 1.0] 2.0 1e-9
+    check_near "error" [modelfit::error_pct 0.99 1.1] -10.0 1e-9
+    check_error "reference 0.0 is not positive" {modelfit::error_pct 1.0 0.0}
+}
+
+test model_fit.worst {
+    check_near "worst" [modelfit::worst {1 -3 2}] -3.0 0.0
+    check_near "worst" [modelfit::worst {2 -3 1}] -3.0 0.0
+    check_near "worst" [modelfit::worst {3 -1 -2}] 3.0 0.0
+    check_error "no values to compare" {modelfit::worst {}}
+    check_error "value 2 \"x\" is not a finite number" {modelfit::worst {1 x}}
+}
+
+file delete -force $scratch

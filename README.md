@@ -78,7 +78,7 @@ The filter's rows are marked "on the schematic" in the first table because the b
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, netgen, KLayout, Tcl with tcllib, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, netgen, KLayout, Icarus Verilog, Tcl with tcllib, GNU make (and gnuplot for `make plots`, which installs it), and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ```
 make sim     # the walk bench at tt: power-up, then each code with a tone at f0/10
@@ -93,6 +93,8 @@ Other targets:
 | make picture | renders the drawn integrator to doc/layout.png with KLayout |
 | make results | splices signoff's tables of the last whole run into this README |
 | make crossings | runs trim, cmfb, startup, leak, tune and range at the four corner crossings of doc/crossings.rst |
+| make sweeps | fits the model at tt and runs it over code, vtune, temperature and amplitude into doc/sweeps (outside CI) |
+| make plots | draws the datasheet's plots into doc/plots from transistor runs at tt and the model sweeps (outside CI) |
 
 WALL_TIME_SENTENCE `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
 
@@ -101,10 +103,12 @@ WALL_TIME_SENTENCE `.ci/run` installs the Debian packages that the project calls
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block, with the reason for each device size beside it |
+| model/ | the real-number SystemVerilog model of the biquad and its self-checking testbench |
 | layout/ | the Magic Tcl script that draws the core from the kit's device generators, and the script that renders its picture |
 | benches/ | ngspice decks, the shared fixture and ADC load model, and the Tcl scripts that turn sampled waveforms into figures |
 | signoff/ | the locked limits, the two configurations (the filter, kind models, and the drawn core, kind analog), and the pending list |
 | crossings/ | a configuration that adds the four corner crossings to the filter's, for runs outside CI |
-| doc/ | the design review table, the design notes, the corner crossings and the layout picture |
-| scripts/ | the script that splices signoff's tables into this README |
-| tests/ | tests of the Tcl scripts, their case files, and the planted faults |
+| datasheet/ | a configuration that adds the f0 tuning bench for the datasheet's curves, for runs outside CI |
+| doc/ | the datasheet, the design review table, the design notes, the corner crossings, the model sweeps and the plots |
+| scripts/ | the model's fit and run procedures, the sweeps and plot scripts, and the script that splices signoff's tables into this README |
+| tests/ | tests of the Tcl scripts and the model, their case files, and the planted faults |
