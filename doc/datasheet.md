@@ -1,0 +1,140 @@
+# lulfilt datasheet
+
+lulfilt is an always-on gm-C biquad for SKY130 with a differential low-pass and a differential band-pass output. You place it between a battery current-sense amplifier and a 10 kS/s telemetry ADC: it takes the amplifier's differential output at the common mode that you give it on vcm, and its two output buffers drive the ADC's 2 pF sampling capacitors directly. Three code pins set f0 near 200 Hz, 2 kHz or 20 kHz, and one analog pin (vtune) trims f0 within each code. Q is 1 and the low-pass gain is 0 dB.
+
+The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion Kaiser transconductors (A. Yúfera and A. Rueda, "Programmable Low-Voltage Continuous-Time Filter for Audio Applications", sections 2 and 3). Each transconductor is a pair of source followers joined by a MOS degeneration device in triode, whose gate voltage vg sets Gm. A decade bias mirror switches the bias current, and a diode-connected replica of the degeneration device turns vtune into vg.
+
+## Features
+
+- f0 of 200 Hz, 2 kHz and 20 kHz from three one-hot code pins, each trimmed by vtune over at least ±15 %
+- Q of 1 and low-pass gain of 0 dB, set by bias ratios only, with no trim other than vtune
+- 1.65 uA from vdd at the 20 kHz code (tt), 1.62 V to 1.98 V, 0 C to 70 C
+- buffered outputs that settle into a 2 pF switched sampling capacitor at 10 kS/s
+- a drawn and LVS-clean core (one transconductor with its common-mode feedback and MIM pair), which every figure below simulates extracted
+- a real-number SystemVerilog model, fitted from block runs at each corner, for long records
+
+## Block diagram
+
+```
+     code0..2   iref 10 nA             vtune            vcm
+        |          |                     |               |
+   +----v----------v---+  nb nbq nbi  +--v----------+   |
+   | lulfilt_bias       |------------>| lulfilt_    |   |
+   | decade mirror      |  pb, pbuf   | vgbias      |-- vg to every transconductor
+   +--------------------+             +-------------+   |
+   inp,inn  +-----+  BP node   +------------+  LP node  |
+   -------->| gm1 |--+-------->| gm3 + C2   |--+--------------> lulfilt_buffer --> lpp, lpn
+            +-----+  |         +------------+  |        |
+            +-----+  |   C1 in the gm4 integrator       |
+         +->| gm2 |--+  (damping, BP to BP, crossed)    |
+         |  +-----+  |         +------------+  |        |
+         +-----------+<--------| gm4 + C1   |<-+  (LP to BP, crossed)
+                     |         +------------+           |
+                     +----------------------------------------> lulfilt_buffer --> bpp, bpn
+```
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V | supply and ground |
+| inp, inn | input | common mode at vcm; 60 mVpp differential is the THD test level | differential input, specified with 10 kOhm of source resistance on each side |
+| vcm | input | 0.55 V | common-mode reference; drives gates only |
+| iref | input | 10 nA into the pin | reference current into an NMOS diode to vss |
+| code0, code1, code2 | input | 0 V or vdd, one-hot | code0 selects 200 Hz, code1 2 kHz, code2 20 kHz |
+| vtune | input | vcm - 40 mV to vcm + 40 mV | f0 trim; vtune above vcm raises f0 |
+| lpp, lpn | output | about vcm plus one PMOS source-gate drop | buffered low-pass output |
+| bpp, bpn | output | as lpp, lpn | buffered band-pass output |
+
+## Electrical characteristics
+
+Every figure below comes from the last whole run of `make test` (signoff run of signoff/lulfilt.toml and signoff/lulfilt_integrator.toml). Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted" means that all four transconductors and both integrators are simulated from the extraction of the drawn core (capacitance only), while the bias mirror, the Vg bias, the buffers and the wiring between blocks are schematics. Every output is loaded with the ADC model (2 pF switched at 10 kS/s) and every input is fed through 10 kOhm.
+
+| Parameter | Conditions | Least | Typical | Greatest | Limit | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| LP passband gain, 200 Hz code | vtune trimmed to f0 = 200 Hz | -0.031 dB | 0.146 dB | 0.306 dB | ±0.5 dB | trim | extracted |
+| LP passband gain, 2 kHz code | vtune trimmed to f0 = 2 kHz | -0.088 dB | 0.064 dB | 0.196 dB | ±0.5 dB | trim | extracted |
+| LP passband gain, 20 kHz code | vtune trimmed to f0 = 20 kHz | -0.145 dB | -0.037 dB | 0.062 dB | ±0.5 dB | trim | extracted |
+| LP passband gain, 200 Hz code, mismatch | 20 seeds at tt | -0.489 dB | 0.146 dB | **0.538 dB** | ±0.5 dB | trim | extracted, **missed** |
+| LP passband gain, 2 kHz code, mismatch | 20 seeds at tt | -0.378 dB | 0.064 dB | 0.395 dB | ±0.5 dB | trim | extracted |
+| LP passband gain, 20 kHz code, mismatch | 20 seeds at tt | -0.363 dB | -0.037 dB | 0.207 dB | ±0.5 dB | trim | extracted |
+| Q, 200 Hz code | trimmed | 0.972 | 0.984 | 0.993 | 0.9 to 1.1 | trim | extracted |
+| Q, 2 kHz code | trimmed | 0.990 | 0.998 | 1.006 | 0.9 to 1.1 | trim | extracted |
+| Q, 20 kHz code | trimmed | 1.019 | 1.026 | 1.032 | 0.9 to 1.1 | trim | extracted |
+| Q, 200 Hz code, mismatch | 20 seeds at tt | 0.952 | 0.984 | 1.041 | 0.9 to 1.1 | trim | extracted |
+| Q, 2 kHz code, mismatch | 20 seeds at tt | 0.971 | 0.998 | 1.048 | 0.9 to 1.1 | trim | extracted |
+| Q, 20 kHz code, mismatch | 20 seeds at tt | 0.998 | 1.026 | 1.063 | 0.9 to 1.1 | trim | extracted |
+| Lowest f0 | 200 Hz code, vtune = vcm - 40 mV | 95.2 Hz | 130.7 Hz | 176.4 Hz | at most 200 Hz | range | extracted |
+| Highest f0 | 20 kHz code, vtune = vcm + 40 mV | 21.74 kHz | 27.87 kHz | 34.56 kHz | at least 20 kHz | range | extracted |
+| f0 rise at vtune = vcm + 40 mV | 2 kHz code, against vtune = vcm | 41.7 % | 43.8 % | 45.2 % | at least 15 % | tune | extracted |
+| f0 fall at vtune = vcm - 40 mV | 2 kHz code, against vtune = vcm | 47.4 % | 52.0 % | 55.4 % | at least 15 % | tune | extracted |
+| THD, LP output | 60 mVpp differential at 200 Hz, 2 kHz code, trimmed | -69.4 dB | -69.4 dB | -61.2 dB | at most -40 dB | thd | extracted |
+| LP gain in transient | same tone, from the ADC samples | -0.055 dB | 0.097 dB | 0.226 dB | ±0.5 dB | thd | extracted |
+| LP gain after power-up and each code step | tone at f0/10 of the 200 Hz, 2 kHz and 20 kHz codes, tt only | 0.003 dB | | 0.075 dB | ±0.5 dB | walk | extracted |
+| Common-mode phase margin, BP node | 200 Hz, 2 kHz and 20 kHz codes | 57.7 deg (20 kHz) | 61.7 deg (20 kHz) | 77.0 deg (200 Hz) | at least 45 deg | cmfb | extracted |
+| Common-mode phase margin, LP node | 200 Hz, 2 kHz and 20 kHz codes | 78.5 deg (20 kHz) | 80.2 deg (20 kHz) | 85.8 deg (200 Hz) | at least 45 deg | cmfb | extracted |
+| Common-mode phase margin of the drawn integrator alone | least of the three codes | 78.5 deg | 80.1 deg | 81.6 deg | at least 45 deg | core | extracted (whole cell) |
+| Start-up | supply ramp to both nodes within 10 mV of vcm, 200 Hz code | 6.9 ms | 10.5 ms | 14.9 ms | at most 20 ms | startup | extracted |
+| Supply current | 20 kHz code, ADC load switching, tt only | | 1.65 uA | | at most 2.5 uA | supply | extracted |
+| Off-leg leakage | share of the 200 Hz code's branch current, every code low, 70 C | 0.51 % | 0.59 % | 0.69 % | at most 1 % | leak | extracted |
+| Dynamic range | 20 kHz code, THD-limited input over output noise from .noise | 54.4 dB | 55.4 dB | 57.0 dB | at least 50 dB (stretch) | dr | extracted, noise estimated |
+| Model f0 error, 200 Hz code | model against transistors, vtune = vcm | -1.27 % | -1.13 % | -0.98 % | ±3 % | model | model |
+| Model f0 error, 2 kHz code | as above | -0.74 % | -0.65 % | -0.59 % | ±3 % | model | model |
+| Model f0 error, 20 kHz code | as above | 0.80 % | 1.39 % | 2.05 % | ±3 % | model | model |
+
+The output noise in the dynamic range row is an estimate from ngspice's .noise analysis of the filter. ngspice has no periodic noise analysis and its devices are silent in transient, so noise folded by the ADC's sampling is not in that figure.
+
+## Typical curves
+
+![LP and BP responses](plots/response.png)
+
+The low-pass and band-pass responses at the three codes, each trimmed to its target f0 (trim bench, tt, extracted core).
+
+![f0 against vtune](plots/f0_vtune.png)
+
+f0 against vtune at 0, 27 and 70 C. The lines are the model fitted at 27 C (make sweeps); the points are the transistor filter (tuning bench, tt, extracted core). The model carries temperature through Ut in every term of its law but holds I_B constant, and I_B rises with temperature, so its 0 C and 70 C lines are predictions from the 27 C fit and lie off the points by a few percent.
+
+![THD against amplitude](plots/thd_amplitude.png)
+
+THD of the low-pass output against the differential input amplitude, with a tone at a tenth of each code's target f0 (model, make sweeps). The model's tanh transfer overstates the distortion at small amplitude: at 60 mVpp and the 2 kHz code it reads -57.9 dB, where the transistor filter reads -69.4 dB (thd bench, tt). Use these curves for the trend with amplitude, and the transistor figure for the limit.
+
+![Common-mode loop](plots/cmfb_loop_bp.png)
+
+Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench, tt, extracted core). The BP node, which carries three transconductors, has the lower margin of the two nodes.
+
+## Application information
+
+**Input common mode.** Each transconductor's Gm follows the common mode of its own inputs, so keep the input common mode at vcm. A shift of 1 mV moves the low-pass gain by about 0.16 dB (trim bench at tt, 2 kHz code, input common mode at vcm - 2 mV and vcm + 2 mV). If your current-sense amplifier has its own common-mode loop, give it the same vcm.
+
+**Codes.** Drive exactly one code pin high. With every code pin low the filter is unbiased and its nodes drift. With two pins high their bias legs add, so code0 with code1 gives about 1.1 times the 2 kHz code's current. You can change the code while the filter runs. The walk bench powers up at the 200 Hz code, changes to 2 kHz at 100 ms and to 20 kHz at 115 ms, and the low-pass gain of a tone at f0/10 of each code is within 0.08 dB of 0 dB after each change (tt).
+
+**Trim.** vtune trims f0 by moving vg. At vtune = vcm the codes sit at 294 Hz, 2.61 kHz and 20.8 kHz at tt and 27 C (tuning bench), so the trim for 200 Hz is about -21 mV and for 20 kHz about -3 mV. The span of ±40 mV covers the process, supply and temperature corners at every code; the f0_lowest and f0_highest rows show the ends.
+
+**Start-up.** From a supply ramp at the 200 Hz code, both nodes settle within 10 mV of vcm in 6.9 ms to 14.9 ms (startup bench). The bias needs no start-up circuit, because iref sets every current.
+
+**ADC load.** Each output buffer is a PMOS source follower biased at 100 nA. After each reset it recharges the ADC's 2 pF sampling capacitor in about 30 us of the 50 us track phase (thd bench, tt), so take the ADC sample at the end of each track phase, as the benches do.
+
+**Reference current.** iref must source 10 nA into the pin. The code currents are copies of it, so f0 before trim moves roughly in proportion to iref.
+
+## Model
+
+model/lulfilt_model.sv is a real-number, timed SystemVerilog model of the biquad that Icarus Verilog runs (iverilog -g2012). Each transconductor follows 1/Gm = a + b·exp(-(vtune - v_icm)/(n·Ut)), with a = A_T·T and b = B_T·T per code, n for all codes, v_icm the common mode of its own inputs, and a tanh large-signal transfer. The model bench (benches/model.tcl) fits these parameters at each corner from runs of one transconductor biased from lulfilt_bias and lulfilt_vgbias, measures each node's capacitance and common-mode offset, and compares the model's f0 with the transistor filter at vtune = vcm (rows model_f0_*, in the table above).
+
+Fitted at 0 C and run at 70 C, the model reads 5.8 to 8.2 % (6.9 % at tt) below the transistor filter (model bench, f0_err_70c_from_0c_worst_pct over the five corners), because the block runs' I_B rises by 2.8 to 9.2 % between 0 C and 70 C and the law holds it constant. Fit the model at the temperature that you simulate, as the model bench does.
+
+## Layout
+
+The core, lulfilt_integrator, is one transconductor (lulfilt_ota) with its common-mode feedback and its pair of integrating capacitors, drawn in Magic from the kit's device generators. The filter uses the drawn transconductor for gm1 and gm2 and the drawn integrator for gm3 and gm4.
+
+![Layout of lulfilt_integrator](layout.png)
+
+| Cell | Size | Area |
+|---|---|---|
+| lulfilt_ota | 92.0 um by 116.9 um | 10,761 um2 |
+| lulfilt_integrator | 129.6 um by 187.2 um | 24,277 um2 |
+
+The followers, the two halves of the degeneration device and the tails are placed common-centroid, with dummies on their own diffusion at the row ends. The eight 27.75 um MIM units of the integrator form a checkerboard of the two output plates. Every port of both cells is labelled on metal in the top cell. Magic and KLayout find no DRC error, and netgen matches the extraction with the schematic (signoff/lulfilt_integrator.toml).
+
+## Rows not met
+
+One row of the specification is not met. The LP passband gain at the 200 Hz code under mismatch reaches +0.538 dB at tt sample 6 of 20 (limit ±0.5 dB, trim bench, extracted core), with two seeds outside. The gain follows the LP node's common-mode offset at about 0.17 dB per mV, and that offset spreads with a sigma of 1.8 mV from the load-to-tail current mismatch of each transconductor. Three attempts are recorded in the design notes, and the row stays on the pending list. The 2 kHz and 20 kHz rows under mismatch are met on the same 20 seeds.
