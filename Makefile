@@ -26,12 +26,14 @@ picture: layout
 build: layout
 	@for config in $(CONFIGS); do echo "validate $$config"; signoff validate $$config || exit 1; done
 
-# whole sign-off of every configuration, then the open items
+# whole sign-off of every configuration, the input common-mode check, then the open items
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
+	echo "LP gain against the input common mode, trim bench at tt (stands in for the goals that signoff cannot read):"; \
+	tclsh scripts/incm_check.tcl build/signoff/lulfilt/spec/trim/tt/run.log 0.25 || status=1; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 
@@ -43,16 +45,17 @@ test: signoff unit
 
 # README tables from the last whole run, as signoff wrote them
 results:
-	tclsh scripts/splice_table.tcl README.md build/signoff/lulfilt/spec/table.md build/signoff/lulfilt_integrator/spec/table.md
+	tclsh scripts/splice_table.tcl README.md build/signoff/lulfilt/spec/table.md build/signoff/lulfilt_integrator/spec/table.md build/signoff/lulfilt_macro/spec/table.md
 
 # trim, cmfb, startup, leak, tune and range at every corner crossing
-CROSSINGS := x_ss_cold_low x_ff_hot_low x_ff_hot_high x_ff_cold_high
+CROSSINGS := x_ss_cold_low,x_ff_hot_low,x_ff_hot_high,x_ff_cold_high
 CROSSING_BENCHES := trim cmfb startup leak tune range
+CROSSING_CORES ?= 2
 crossings: layout
-	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  echo "crossing $$bench at $$corner"; \
-	  signoff sim crossings/lulfilt.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$${bench}_$$corner || status=1; \
-	done; done; exit $$status
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  echo "crossing $$bench"; \
+	  signoff sim crossings/lulfilt.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSING_CORES) --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 # model sweeps over code, vtune, temperature and amplitude, from the tt fit of the model bench
 sweeps: layout

@@ -5,17 +5,19 @@
 .include ../ip/lulfilt_bias.spice
 .include ../ip/lulfilt_vgbias.spice
 .include ../ip/lulfilt_buffer.spice
+.include ../ip/lulfilt_average.spice
 .include adc_load.spice
 
 * The biquad as in lulfilt, with the sense inputs of each node brought out
 * so that every loop of a node opens at one point.
-.subckt lulfilt_open inp inn lpp lpn bpp bpn bpsp bpsn lpsp lpsn vcm vtune iref code0 code1 code2 vdd vss
-xbias iref code0 code1 code2 nb nbq nbi pb pbuf vdd vss lulfilt_bias
+.subckt lulfilt_open inp inn lpp lpn bpp bpn bpsp bpsn lpsp lpsn vtune iref code0 code1 code2 vdd vss
+xbias iref code0 code1 code2 nb nbq pb pbuf vdd vss lulfilt_bias
 xvg vtune vg nb pb vdd vss lulfilt_vgbias
-xgm1 inp inn bp_p bp_n bpsp bpsn vcm vg nbi vdd vss lulfilt_ota
-xgm2 bp_n bp_p bp_p bp_n bpsp bpsn vcm vg nbq vdd vss lulfilt_ota
-xint4 lp_n lp_p bp_p bp_n bpsp bpsn vcm vg nb vdd vss lulfilt_integrator
-xint3 bp_p bp_n lp_p lp_n lpsp lpsn vcm vg nb vdd vss lulfilt_integrator
+xavg inp inn icm vss lulfilt_average
+xgm1 inp inn bp_p bp_n bpsp bpsn icm icm vg nb vdd vss lulfilt_ota
+xgm2 bp_n bp_p bp_p bp_n bpsp bpsn icm icm vg nbq vdd vss lulfilt_ota
+xint4 lp_n lp_p bp_p bp_n bpsp bpsn icm icm vg nb vdd vss lulfilt_integrator
+xint3 bp_p bp_n lp_p lp_n lpsp lpsn icm icm vg nb vdd vss lulfilt_integrator
 xclp lp_p vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcln lp_n vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xbuflp lp_p lp_n lpp lpn pbuf vdd vss lulfilt_buffer
@@ -48,7 +50,7 @@ rinp sigp inp 10k
 rinn sign inn 10k
 
 * BP loops open: DC closes through the inductors, AC enters through the capacitors
-xbp inp inn lpp1 lpn1 bpp1 bpn1 bpsp1 bpsn1 lpsp1 lpsn1 vcm vtune iref code0 code1 code2 vdd 0 lulfilt_open
+xbp inp inn lpp1 lpn1 bpp1 bpn1 bpsp1 bpsn1 lpsp1 lpsn1 vtune iref code0 code1 code2 vdd 0 lulfilt_open
 lbpp xbp.bp_p bpsp1 1e12
 lbpn xbp.bp_n bpsn1 1e12
 cbpp inject bpsp1 1
@@ -57,7 +59,7 @@ rlpp xbp.lp_p lpsp1 1
 rlpn xbp.lp_n lpsn1 1
 
 * LP loop open
-xlp inp inn lpp2 lpn2 bpp2 bpn2 bpsp2 bpsn2 lpsp2 lpsn2 vcm vtune iref code0 code1 code2 vdd 0 lulfilt_open
+xlp inp inn lpp2 lpn2 bpp2 bpn2 bpsp2 bpsn2 lpsp2 lpsn2 vtune iref code0 code1 code2 vdd 0 lulfilt_open
 llpp xlp.lp_p lpsp2 1e12
 llpn xlp.lp_n lpsn2 1e12
 clpp inject lpsp2 1

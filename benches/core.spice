@@ -5,6 +5,7 @@
 .include ../ip/lulfilt_bias.spice
 .include ../ip/lulfilt_vgbias.spice
 .include ../ip/lulfilt_buffer.spice
+.include ../ip/lulfilt_average.spice
 .include adc_load.spice
 
 .param vdd=1.8 vcm=0.55 code0=1 code1=0 code2=0
@@ -23,17 +24,21 @@ rcode1 code1drive code1 1k
 rcode2 code2drive code2 1k
 
 * bias as in the filter
-xbias iref code0 code1 code2 nb nbq nbi pb pbuf vdd 0 lulfilt_bias
+xbias iref code0 code1 code2 nb nbq pb pbuf vdd 0 lulfilt_bias
 xvg vtune vg nb pb vdd 0 lulfilt_vgbias
 
-* Drive the inputs from vcm through 10 kOhm, where the BP node would sit.
+* Drive the inputs from vcm through 10 kOhm, where the BP node would sit, and
+* take the reference from the filter's input average, as in lulfilt.
 vsig sig 0 {vcm}
 rinp sig inp 10k
 rinn sig inn 10k
+rrefp sig refp 10k
+rrefn sig refn 10k
+xavg refp refn icm 0 lulfilt_average
 
 * drawn integrator, loaded as gm3 on the LP node
-xcore inp inn outp outn sensep sensen vcm vg nb vdd 0 lulfilt_integrator
-xgm4 outn outp bpp bpn bpp bpn vcm vg nb vdd 0 lulfilt_ota
+xcore inp inn outp outn sensep sensen icm icm vg nb vdd 0 lulfilt_integrator
+xgm4 outn outp bpp bpn bpp bpn icm icm vg nb vdd 0 lulfilt_ota
 cbpp bpp 0 8p
 cbpn bpn 0 8p
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21

@@ -10,7 +10,7 @@ vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
 
-xbias iref code0 code1 code2 nb nbq nbi pb pbuf vdd 0 lulfilt_bias
+xbias iref code0 code1 code2 nb nbq pb pbuf vdd 0 lulfilt_bias
 
 * Load nb with one transconductor tail
 vdrain drain 0 0.55

@@ -148,22 +148,22 @@ proc block_runs {temp} {
 .include $header
 .include $::env(SIGNOFF_NETLIST)
 [pins_text]
-xbias iref code0 code1 code2 nb nbq nbi pb pbuf vdd 0 lulfilt_bias
+xbias iref code0 code1 code2 nb nbq pb pbuf vdd 0 lulfilt_bias
 xvg vtune vg nb pb vdd 0 lulfilt_vgbias
 vin incm 0 {vcm}
 "
-    foreach line {nb nbq nbi} {
+    foreach line {nb nbq} {
         append text "
 vdp$line inp$line incm dc {vd/2} ac 0.5
 vdn$line incm inn$line dc {vd/2} ac 0.5
-x$line inp$line inn$line outp$line outn$line outp$line outn$line vcm vg $line vdd 0 lulfilt_ota
+x$line inp$line inn$line outp$line outn$line outp$line outn$line vcm vcm vg $line vdd 0 lulfilt_ota
 voutp$line outp$line 0 {vcm}
 voutn$line outn$line 0 {vcm}
 "
     }
     append text "
 * one transconductor closed on itself as gm2 is, for the node common mode
-xcm outncm outpcm outpcm outncm outpcm outncm vcm vg nb vdd 0 lulfilt_ota
+xcm outncm outpcm outpcm outncm outpcm outncm vcm vcm vg nb vdd 0 lulfilt_ota
 
 * copy of one tail half, to read I_B
 xtail1 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -185,8 +185,7 @@ reset
 ac lin 1 1 1
 let gmnb = real(i(voutpnb) - i(voutnnb))/2
 let gmnbq = real(i(voutpnbq) - i(voutnnbq))/2
-let gmnbi = real(i(voutpnbi) - i(voutnnbi))/2
-echo \"gm $index $tune \$&gmnb \$&gmnbq \$&gmnbi\"
+echo \"gm $index $tune \$&gmnb \$&gmnbq\"
 "
         }
         append text "alterparam tune = 0
@@ -218,15 +217,13 @@ echo \"dc $index $differential \$&iout\"
     foreach code $codes {
         set gms {}
         set gmqs {}
-        set gmis {}
         set currents {}
         set bias {}
-        foreach row [rows $output gm 5] {
-            lassign $row at tune gm gmq gmi
+        foreach row [rows $output gm 4] {
+            lassign $row at tune gm gmq
             if {$at == $index} {
                 lappend gms [list [expr {$::vcm + $tune}] $gm]
                 lappend gmqs $gmq
-                lappend gmis $gmi
             }
         }
         foreach row [rows $output dc 3] {
@@ -252,7 +249,7 @@ echo \"dc $index $differential \$&iout\"
                 || [llength $bias] != 1 || [llength $offsets] != 1} {
             fail "block run at $temp C: missing figures for the $code code"
         }
-        dict set result $code [dict create gm $gms gmq $gmqs gmi $gmis dc $currents ib [lindex $bias 0] dcm [lindex $offsets 0]]
+        dict set result $code [dict create gm $gms gmq $gmqs dc $currents ib [lindex $bias 0] dcm [lindex $offsets 0]]
         incr index
     }
     return $result
@@ -273,7 +270,7 @@ vsigp sigp 0 dc {vcm} ac 0.5
 vsign sign 0 dc {vcm} ac -0.5
 rinp sigp inp 10k
 rinn sign inn 10k
-xdut inp inn lpp lpn bpp bpn vcm vtune iref code0 code1 code2 vdd 0 lulfilt
+xdut inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd 0 lulfilt
 xclock track trackb reset 0 adc_clock
 xadclpp lpp track trackb reset vdd 0 adc_load
 xadclpn lpn track trackb reset vdd 0 adc_load
@@ -390,7 +387,6 @@ proc fit_at {temp blocks filter} {
         }
         if {[catch {
             set kq [modelfit::ratio [dict get $blocks $code gmq] $gms]
-            set kg [modelfit::ratio [dict get $blocks $code gmi] $gms]
             set range [modelfit::fit_linear_range $centre [dict get $blocks $code dc]]
         } message]} {
             fail "fit of the $code code at $temp C: $message"
@@ -398,7 +394,8 @@ proc fit_at {temp blocks filter} {
         dict set params LULFILT_A_T_$suffix [dict get $fit $code a_t]
         dict set params LULFILT_B_T_$suffix [dict get $fit $code b_t]
         dict set params LULFILT_KQ_$suffix $kq
-        dict set params LULFILT_KG_$suffix $kg
+        # gm1 hangs on nb with gm3 and gm4, so its bias ratio is one
+        dict set params LULFILT_KG_$suffix 1.0
         dict set params LULFILT_VL_T_$suffix [expr {$range / $kelvin}]
         dict set params LULFILT_DCM_T_$suffix [expr {[dict get $blocks $code dcm] / $kelvin}]
         dict set params LULFILT_C_BP_$suffix [dict get $filter $code cbp]
@@ -454,7 +451,6 @@ foreach code $codes {
     figure ib_${code}_na [expr {1e9 * [dict get $blocks $code ib]}]
     figure gm_fit_max_${code}_pct [dict get $params fit_max_pct_$code]
     figure kq_$code [dict get $params LULFILT_KQ_$suffix]
-    figure kg_$code [dict get $params LULFILT_KG_$suffix]
     figure vl_${code}_mv [expr {1e3 * [dict get $params LULFILT_VL_T_$suffix] * ($corner_temp + 273.15)}]
     figure node_cm_${code}_mv [expr {1e3 * [dict get $blocks $code dcm]}]
     figure filter_cm_bp_${code}_mv [expr {1e3 * [dict get $filter $code cmbp]}]

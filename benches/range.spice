@@ -14,7 +14,7 @@ set num_threads=1
 alterparam code0 = 1
 alterparam code1 = 0
 alterparam code2 = 0
-alterparam tune = -0.04
+alterparam tune = -0.06
 reset
 ac dec 100 5 20k
 let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))
@@ -23,7 +23,7 @@ meas ac f0_low_hz when bpph=0 fall=1
 * highest code, vtune at the top of its span
 alterparam code0 = 0
 alterparam code2 = 1
-alterparam tune = 0.04
+alterparam tune = 0.06
 reset
 ac dec 100 500 2meg
 let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))

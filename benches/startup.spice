@@ -15,14 +15,15 @@ vsign sign 0 {vcm}
 set num_threads=1
 
 * 200 Hz code from a dead start
-save xdut.bp_p xdut.bp_n xdut.lp_p xdut.lp_n vcm
+save xdut.bp_p xdut.bp_n xdut.lp_p xdut.lp_n inp inn
 tran 2u 40m 0 20u uic
 
-* largest distance of the four node sides from vcm
-let bpp = abs(v(xdut.bp_p) - v(vcm))
-let bpn = abs(v(xdut.bp_n) - v(vcm))
-let lpp = abs(v(xdut.lp_p) - v(vcm))
-let lpn = abs(v(xdut.lp_n) - v(vcm))
+* largest distance of the four node sides from the input's common mode
+let incm = (v(inp) + v(inn))/2
+let bpp = abs(v(xdut.bp_p) - incm)
+let bpn = abs(v(xdut.bp_n) - incm)
+let lpp = abs(v(xdut.lp_p) - incm)
+let lpn = abs(v(xdut.lp_n) - incm)
 let bpworst = (bpp + bpn + abs(bpp - bpn))/2
 let lpworst = (lpp + lpn + abs(lpp - lpn))/2
 let worst = (bpworst + lpworst + abs(bpworst - lpworst))/2

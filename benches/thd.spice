@@ -9,8 +9,8 @@ vsign sign 0 dc {vcm} ac -0.5 sin({vcm} 15m 200 0 0 180)
 
 .control
 set num_threads=1
-let low = -0.04
-let high = 0.04
+let low = -0.06
+let high = 0.06
 let middle = 0
 let step = 0
 let tune = 0

@@ -42,8 +42,8 @@ foreach name 200 2k 20k
   let fstop = target*30
 
   * bisect vtune until the band-pass phase crosses zero at the target
-  let low = -0.04
-  let high = 0.04
+  let low = -0.06
+  let high = 0.06
   let step = 0
   while step lt 12
     let middle = (low + high)/2
@@ -93,12 +93,29 @@ foreach name 200 2k 20k
     let gain = void_{$name}
   end
   echo "gain_{$name}_db = $&gain"
+  set centred = $&gain
   echo "q_{$name} = $&q"
 
   * LP node common mode less the input common mode
   op
   let offset = 1000*((v(xdut.lp_p) + v(xdut.lp_n))/2 - (v(inp) + v(inn))/2)
   echo "lp_cm_offset_{$name}_mv = $&offset"
+
+  * Move the input's common mode 5 mV each way with vtune held, as a driver's
+  * offset would, and report the LP gain's change from the centred figure.
+  alterparam incm = 0.005
+  reset
+  ac lin 1 $&fpass $&fpass
+  let shifted = db(v(lpp,lpn)/v(sigp,sign)) - $centred
+  set incm_up = $&shifted
+  alterparam incm = -0.005
+  reset
+  ac lin 1 $&fpass $&fpass
+  let shifted = db(v(lpp,lpn)/v(sigp,sign)) - $centred
+  set incm_down = $&shifted
+  alterparam incm = 0
+  echo "gain_incm_up_{$name}_db = $incm_up"
+  echo "gain_incm_down_{$name}_db = $incm_down"
 
   let index = index + 1
 end

@@ -26,14 +26,14 @@ let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))
 meas ac fcentre when bpph=0 fall=1
 let centre = fcentre
 
-alterparam tune = 0.04
+alterparam tune = 0.06
 reset
 ac dec 100 50 100k
 let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))
 meas ac fup when bpph=0 fall=1
 let up = fup
 
-alterparam tune = -0.04
+alterparam tune = -0.06
 reset
 ac dec 100 50 100k
 let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))

@@ -36,10 +36,10 @@ foreach name 200 2k 20k
   let fstart = target/30
   let fstop = target*30
 
-  * step vtune from vcm - 40 mV to vcm + 40 mV
+  * step vtune from vcm - 60 mV to vcm + 60 mV
   let step = 0
-  foreach label m40 m20 0 p20 p40
-    let tune_mv = 20*step - 40
+  foreach label m60 m40 m20 0 p20 p40 p60
+    let tune_mv = 20*step - 60
     let tune = tune_mv/1000
     alterparam tune = $&tune
     reset

@@ -26,6 +26,120 @@ Gain spread under mismatch from the LP node's common mode
 
    With the core drawn and extracted (27.75 um MIM units), the same 20-seed run (trim bench, tt, signoff sim of signoff/lulfilt.toml) gives LP gain from -0.489 to +0.538 dB at the 200 Hz code (sigma 0.30 dB, two seeds outside, worst at sample 6), -0.378 to +0.395 dB at 2 kHz and -0.363 to +0.207 dB at 20 kHz. The LP node's common-mode offset is +1.9 mV at tt with no mismatch and spreads from -1.9 to +5.5 mV (sigma 1.8 mV) over the seeds at the 200 Hz code. The drawn devices are renumbered in the extraction, so each seed draws a different mismatch than in the schematic run, and the 2 kHz and 20 kHz rows now meet their limits on these 20 seeds while the 200 Hz row does not. The cause is unchanged.
 
+LP gain spread under mismatch, second round
+   The entry above left the 200 Hz row missed. The plan's levers were tried in their order, each on the trim bench at tt with the 20 locked seeds (`signoff sim signoff/lulfilt.toml trim --corner tt`, schematic runs marked as such). For each run the LP gain was regressed on the LP node's common-mode offset over the seeds. The slope gives the offset's share, and the residual is what the offset does not explain.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - LP gain sigma, 200 Hz, 2 kHz, 20 kHz
+        - Offset sigma, 200 Hz
+        - Residual, 200 Hz
+        - BP margin, 20 kHz, ff_cold
+      * - Input as reference, nothing else (extracted core)
+        - 0.305, 0.243, 0.177 dB
+        - 1.82 mV
+        - 0.130 dB
+        - 57.7 deg
+      * - 1. Codes re-centred, 200 Hz and 2 kHz within 10 % (extracted core)
+        - 0.256, 0.205, 0.175 dB
+        - 1.86 mV
+        - 0.124 dB
+        - 58.1 deg
+      * - 2a. DDA at 2 I_B, two-unit diodes, 6/6 units (schematic)
+        - 0.300, 0.256, 0.221 dB
+        - 1.30 mV
+        - 0.157 dB
+        - 69.8 deg
+      * - 2b. DDA at 2 I_B, 8.5/8.5 units (schematic)
+        - 0.251, 0.225, 0.196 dB
+        - 1.05 mV
+        - 0.157 dB
+        - 57.7 deg
+      * - 2c. DDA at 2 I_B, 6/12 units (schematic)
+        - 0.253, 0.227, 0.198 dB
+        - 1.03 mV
+        - 0.160 dB
+        - 56.6 deg
+      * - 2d. DDA at 3 I_B, three-unit diodes, 6/6 units (schematic)
+        - 0.212, 0.191, 0.168 dB
+        - 0.99 mV
+        - 0.168 dB
+        - 74.6 deg
+      * - 2e. DDA at 3 I_B, 6/12 units (schematic)
+        - 0.198, 0.182, 0.161 dB
+        - 0.83 mV
+        - 0.166 dB
+        - 63.1 deg
+      * - 3. 2d with gm1 on nb, codes on target (schematic)
+        - 0.154, 0.127, 0.126 dB
+        - 1.27 mV
+        - 0.071 dB
+        - 74.5 deg
+      * - Final design, with the averaged reference (extracted core)
+        - 0.148, 0.157, 0.122 dB
+        - 1.38 mV
+        - 0.087 dB
+        - 68.8 deg
+
+   The schematic baseline for the second lever (DDA at I_B, re-centred codes) read 0.281, 0.218 and 0.192 dB with an offset sigma of 2.00 mV and a residual of 0.144 dB. The DDA changes cut the offset as expected, but the gain sigma stayed near 0.2 dB, because the residual was as large as the offset's share. The residual is the ratio of gm1's tail current on nbi to gm4's on nb. gm1's M2 sees its own tail current through M1's gate-source voltage, so Gm1 follows that ratio fully, not by the followers' share alone, and the ratio carried the mismatch of two PMOS copies and two NMOS diodes in the bias mirror (about 1.7 % sigma, 0.15 dB). Copies of four times the area cut the residual only to 0.128 dB (schematic) and loaded pb and nb so heavily that start-up slowed. gm1 was moved onto nb with the other transconductors, which removes the copies from the ratio, and nbi was dropped from lulfilt_bias. The correction that nbi had carried was -0.5 % at tt and is not needed, since the mean LP gain over the seeds is within 0.02 dB of zero at the 200 Hz and 2 kHz codes. The DDA runs at 3 I_B with 6/6 units (2d), which costs 0.45 uA of supply current at the 20 kHz code (2.10 uA in all, supply bench, tt) and gained 17 degrees of margin on the schematic, of which the averaged reference below gives back 6. The final design's 2 kHz code trims 9 mV below the centre of vtune for its THD (see below), which raises its slope, so its sigma is above the 200 Hz code's.
+
+   A draw of 100 seeds other than the locked run's, on the extracted core::
+
+      $ signoff sim signoff/lulfilt.toml trim --corner tt --samples 100 --seed 7 -j 6 --out build/runs/draw100
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - LP gain sigma
+        - Mean
+        - Least, greatest
+        - Outside +/-0.5 dB
+        - LP node offset sigma
+      * - 200 Hz
+        - 0.169 dB
+        - +0.002 dB
+        - -0.412, +0.441 dB
+        - 0 of 100
+        - 1.19 mV
+      * - 2 kHz
+        - 0.173 dB
+        - -0.018 dB
+        - -0.418, +0.450 dB
+        - 0 of 100
+        - 1.05 mV
+      * - 20 kHz
+        - 0.134 dB
+        - -0.089 dB
+        - -0.399, +0.268 dB
+        - 0 of 100
+        - 1.13 mV
+
+   No sample of the 300 lies outside +/-0.5 dB, against 27 of 300 for the second build's draw. The design target of at most 0.15 dB sigma at each code is missed at the 200 Hz and 2 kHz codes (0.169 and 0.173 dB). In this draw the LP node's offset explains 0.14 dB of the 200 Hz sigma (slope 0.117 dB per mV), and the residual of 0.095 dB is the followers', degeneration devices' and tails' own mismatch between gm1 and gm4. Q over the same draw lies between 0.952 and 1.084. Meeting 0.15 dB would need the offset below about 0.8 mV, which the plan's third lever (gain ahead of the loads) or PMOS units of twice the area with a second PMOS row would give. Neither was tried, because the rows are met with margin and both cost the common-mode margin that the averaged reference already spends.
+
+Feedthrough of the input through the DDA tail nodes
+   With every cmrp on inp and every cmrn on inn, as the plan has it, the low-pass response stopped falling near -40 dB: -42.1, -38.1 and -35.9 dB at 30 times f0 at the three codes, against -57.2, -55.7 and -56.4 dB with a fixed reference (trim bench, tt, schematic). The model's f0 read 2.5 to 3.3 % below the transistors at every corner and missed model_f0_2k at ff_cold (-3.26 %). The cause is the tail node of each DDA pair. It follows the average of its two gates, so it moves with the input on the reference gate, and the sense gate's gate-source capacitance carries that into the output node as a capacitive path from the input. Splitting each pair's reference side into a finger on inp and a finger on inn removed the feedthrough but put THD at -35 to -42 dB, because two weak-inversion fingers average through the exponential and add n·Ut·ln cosh(vid/(2·n·Ut)) to every node's common mode, a ripple of 1.6 mV at twice the tone at 60 mVpp. lulfilt_average now averages the input pair in voltage with two 3.7 MOhm poly resistors and a 1 pF MIM, and every cmrp and cmrn takes that node. The response at 30 times f0 is back to -57.2, -55.7 and -56.5 dB, the model is within 1.5 % at tt, THD is at most -55.8 dB over the five corners, and the LP gain moves by 0.017 dB for 5 mV of input common mode (trim and thd benches, signoff sim, schematic, and the whole run of signoff/lulfilt.toml).
+
+Poly resistor silent in .noise
+   A lone res_xhigh_po_0p35 of 3.7 MOhm read 1.9 nV per root hertz in ngspice's .noise, where its thermal noise is 247 nV per root hertz (ngspice run of the kit's model at tt). The two averaging resistors therefore make no noise in the dr bench. Their noise current reaches each input at about 0.7 nV per root hertz through the 10 kOhm source, against the source's own 12.9 nV, so the dynamic range figure leaves out less than 0.01 dB.
+
+Off-leg leakage of the re-centred codes
+   Re-centring the 200 Hz code lowers its branch current, and the leakage row is a share of it. Leg2 of 100 unit fingers put 3.1 pA of the 4.8 pA on pb at ss, 70 C (leak bench with its drain junction removed, 1.7 pA). Leg2 is now two 9 um long fingers, whose shared drain is a third of the unit fingers' junction. With nref = 25 the row reads at most 0.65 % (whole run, ss_cold at 70 C), against 0.69 % before at a 1.7 times larger branch current. A 5 um long leg2 carried twice its unit count, and a 4.3 um finger width fell into another model bin and carried a third of it, so the length was raised with the width held in the bin of the 7.9 um finger.
+
+Vg bias copy on a wider pb diode
+   With the pb diode widened to 80 um for the bias-mirror attempt, every code missed its trim target (f0 4 to 12 % low at vtune = vcm + 40 mV). The Vg bias copies I_T from pb with a fixed 10 um device, which became an eighth of the diode instead of a half, so r rose fourfold. The copies went back to the 20 um diode with the rest of that attempt.
+
+Start-up with the lower code current
+   With the 200 Hz code's current cut by the re-centring and more tail gates on nb, start-up took 27 ms at ss_cold and 19 ms at tt (startup bench, schematic). nb did not rise for 8 ms, because pb and nb charge at the code's 0.4 nA, and then the LP node slewed for 10 ms at its net I_B. A power-on kick in lulfilt_bias lifts a node k with the supply through 0.2 pF, pulls pb down through xkick until nb is up, and ends when xdone empties k. Both nodes now settle within 0.1 ms at every corner (whole run). Note that the kick fires only on a supply ramp. A code raised after an idle period with every code low settles in 16.7 ms at ss_cold (review finding K3).
+
+vtune span for codes on target
+   With the codes on their targets at tt, the 200 Hz code needed more than +40 mV at ss_hot (f0 7 % short at the top of the span) and the trim and thd runs there were void. The codes move by -19 to +48 mV about tt over the corners, so the span is now vcm - 60 mV to vcm + 60 mV, and the benches search and measure at its ends. With the driver's common mode 5 mV off vtune's reference, f0_lowest is 70.5 Hz at ff_cold and f0_highest 24.4 kHz at ss_hot (range bench, `signoff sim signoff/lulfilt.toml range --corner ss_hot,ff_cold --at incm=0.005,-0.005,0`).
+
+THD of the 2 kHz code near the centre of vtune
+   With the 2 kHz code on its target, THD at 60 mVpp was -50.6 dB at ss_cold and -51.8 dB at ss_hot (thd bench, whole run), where the code trims at +17 and +42 mV. The degeneration's share s of 1/Gm is set by I_B/(f0·C), and a smaller share puts more of the input across the weak-inversion followers. Leg1 was raised from 11 to 14 units, so the 2 kHz code trims at -9 mV at tt. THD is then -56.3 dB at ss_cold and -56.8 dB at ss_hot (thd bench, schematic), and the 2 kHz code's LP gain sigma rises to 0.157 dB.
+
 Model bins of the matched devices
    The kit's MOS models are binned by finger width, and nfet_01v8_lvt changes bin at 7 um, so M1 drawn as two 6 um fingers would not be the 12 um device of the first schematic. Every matched device is now written finger by finger in its schematic, exactly as it is drawn: M1 as two 6 um fingers, each half of M2 as two 22 um fingers, each tail as two 24 um fingers, in all four transconductors, and the replica follower, replica M2 and replica tail of lulfilt_vgbias the same way. The transconductor's estimated wire loads (10 fF on each output, 3 to 10 fF on sa, sb, sm, cmx, cmy, dt1 and dt2) left its schematic at the same time, because LVS refuses ideal elements in a drawn cell. The whole run of signoff/lulfilt.toml on the schematic moved as follows (least and greatest over the five corners, or over the 20 seeds at tt):
 

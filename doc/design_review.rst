@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the requirements, the plan and the locked limits, and by hand calculation from the kit's model files. A second reading of the plan against the specification added two cases (S1 and S2). Nothing was simulated in either review. Before the core was drawn, the plan's drawn core and model were reviewed the same way (D1 to D5), and a reading of the first build's benches, scripts and netlists added B1 to B5. The table keeps each finding, the fix that the design carries, and the row or run that covers it. Where a row is still missed, it stands in the pending list of the sign-off configuration.
+The plan was reviewed before any design work by reading the requirements, the plan and the locked limits, and by hand calculation from the kit's model files. A second reading of the plan against the specification added two cases (S1 and S2). Nothing was simulated in either review. Before the core was drawn, the plan's drawn core and model were reviewed the same way (D1 to D5), and a reading of the first build's benches, scripts and netlists added B1 to B5. Revision 3 of the plan was reviewed by hand (E1 to E5). Two changes that revision 3 does not cover were each reviewed by simulation before they were drawn, from the specification, the plan and the proposed netlists alone: the power-on kick and code legs of the bias mirror (K1 to K8), and a split reference in the DDA pairs, whose fault F1 led to the averaged reference that the design carries (F1 to F4). The table keeps each finding, the fix that the design carries, and the row or run that covers it. Where a row is still missed, it stands in the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,88 @@ The plan was reviewed before any design work by reading the requirements, the pl
      - minor
      - The loads were removed, and the extraction now carries the wiring of both drawn cells (design notes).
      - pex of signoff/lulfilt_integrator.toml
+   * - E1
+     - A compensation pair from the outputs to a common steering node loads every output by its full value for a differential signal, which would push Q past 1.1 and f0_highest below 20 kHz.
+     - serious
+     - No compensation pair is used. The common-mode offset was cut with the first two levers of the plan (codes re-centred, DDA at 3 I_B with a three-unit cmy diode), so the loop keeps one stage and the nodes carry no pair.
+     - rows q_* and f0_highest at every corner (whole run of signoff/lulfilt.toml)
+   * - E2
+     - A two-stage common-mode loop on an 8 pF output needs large Miller capacitance and loses its margin to the right-half-plane zero.
+     - serious
+     - The loop stays single-stage. The three-unit cmy diode at 3 I_B moves the cmy pole up, and the BP margin at the 20 kHz code is 68.8 degrees at ff_cold against 57.7 degrees before.
+     - rows cmfb_pm_* at every code and corner, and core_cmfb_pm on the redrawn cell
+   * - E3
+     - f0 follows vtune less the driver's common mode, which no bench varied, so a driver a few mV off vtune's reference could break f0_lowest or f0_highest.
+     - serious
+     - vtune is given against the input's common mode with a driver tolerance of 5 mV, and the span is vcm - 60 mV to vcm + 60 mV. f0 moves by -1.35 % per mV of input common mode (tune bench, 2 kHz code, vtune = vcm, tt). The benches carry an incm parameter that moves the input against vtune's reference.
+     - range bench at ss_hot and ff_cold with incm = +5 and -5 mV: f0_lowest 70.5 Hz, f0_highest 24.4 kHz (design notes, vtune span for codes on target)
+   * - E4
+     - A compensation pair limits the common-mode slew during start-up.
+     - serious
+     - No pair is used. Start-up was slowed instead by the lower code current of the re-centred codes, and a power-on kick in lulfilt_bias now settles both nodes within 0.1 ms.
+     - row startup at every corner, and the crossing runs
+   * - E5
+     - The LP node's offset target is not reached at the sizes the plan named, and the single-stage offset is 2·n·Ut·e.
+     - minor
+     - The offset sigma is 1.38 mV at the 200 Hz code (20 seeds), above the plan's 0.9 mV, but the gain's slope on it fell with the re-centred codes and the ratio of gm1's tail to gm4's no longer passes through the bias copies, so the LP gain sigma is 0.148, 0.157 and 0.122 dB. A 100-seed draw is recorded in the design notes.
+     - rows lp_gain_*_mismatch; the 100-seed draw of the trim bench (design notes)
+   * - K1
+     - The power-on kick adds a drain junction to pb, and with ngspice's default gmin of 1e-12 S the leak bench would read 5.70 pA against a limit of 5.13 pA at ss, 70 C.
+     - serious
+     - signoff/lulfilt.toml sets gmin to 1e-15 for every simulation, so the leak bench reads the junctions and not gmin.
+     - row switch_leakage, at most 0.64 % (whole run)
+   * - K2
+     - A leak transient started from a supply ramp would read the kick's charge on nb for tens of ms.
+     - minor
+     - The leak bench starts from the DC solution, where xhold holds k at vss.
+     - row switch_leakage
+   * - K3
+     - The kick fires only on a supply ramp, so a code raised after an idle period with every code low gets none and settles in 16.7 ms at ss, 0 C, 1.62 V.
+     - minor
+     - None. The figure is inside the 20 ms limit, and the case is stated in the datasheet's application information.
+     - reviewer's run of the startup case idle, then code0, at ss_cold (not a project bench)
+   * - K4
+     - A supply step within the range fires a partial kick, so nb overshoots by 7 mV and settles in 4 ms at ff, 70 C.
+     - minor
+     - None. The filter recovers within 7.7 ms from a dip to 0 V (reviewer's runs), and the datasheet states the behaviour.
+     - reviewer's supply-step runs (not a project bench)
+   * - K5
+     - The short leg2 does not track the reference across corners, so the 20 kHz code spreads more and f0_highest at the crossing ff, 70 C, 1.98 V with high passives had 7 % margin at vtune = vcm + 40 mV.
+     - minor
+     - The span is now vcm + 60 mV at the top. The crossing runs show the figure.
+     - range bench at x_ff_hot_high (Corner crossings)
+   * - K6
+     - Leg1 of nine units at nref = 20 left the 2 kHz code 0.7 mV of span at ss_hot with the driver tolerance.
+     - minor
+     - The design uses nref = 25 and a fourteen-unit leg1, and the span is 60 mV either side.
+     - row vg_span_* and the trim bench at ss_hot
+   * - K7
+     - With nbi gone nothing corrects the LP gain's mean for the LP node's systematic offset.
+     - minor
+     - None needed. The mean LP gain over the 20 seeds is +0.008, -0.016 and -0.084 dB at the three codes, and the corner rows lie within -0.17 and +0.19 dB.
+     - rows lp_gain_* and lp_gain_*_mismatch
+   * - K8
+     - Three comments in lulfilt_bias were wrong, among them that xkick leaks far less than the legs.
+     - minor
+     - The comments were rewritten, and xkick was lengthened to 8 um to halve its off current.
+     - reading of ip/lulfilt_bias.spice
+   * - F1
+     - Two weak-inversion reference fingers on inp and inn average through the exponential, so every node's common mode carries a ripple at twice the tone and THD falls to -35 to -42 dB at 60 mVpp.
+     - serious
+     - lulfilt_average averages the input pair in voltage through two 3.7 MOhm poly resistors with a 1 pF MIM on the average, and every cmrp and cmrn takes that node.
+     - row thd at every corner (-55.8 dB worst, whole run)
+   * - F2
+     - The same ripple moves the LP gain and f0 with the signal level.
+     - minor
+     - Fixed with F1.
+     - rows function and thd (whole run)
+   * - F3
+     - Mismatch between reference fingers on inp and inn lets the input into the common mode.
+     - minor
+     - Fixed with F1. The resistor pair's ratio error of about 0.5 % is the remaining term.
+     - row thd; the 100-seed draw of the trim bench
+   * - F4
+     - The DDA at 3 I_B draws 2.10 uA at the 20 kHz code against the plan's budget of 1.7 uA.
+     - minor
+     - Kept, since the offset and the margin need it. The row's limit is 2.5 uA.
+     - row supply_current (2.10 uA at tt, whole run)

@@ -1,9 +1,9 @@
 * lulfilt integrator core
 
-.subckt lulfilt_integrator inp inn outp outn cmsp cmsn vcm vg nb vdd vss
+.subckt lulfilt_integrator inp inn outp outn cmsp cmsn cmrp cmrn vg nb vdd vss
 
 * transconductor
-xota inp inn outp outn cmsp cmsn vcm vg nb vdd vss lulfilt_ota
+xota inp inn outp outn cmsp cmsn cmrp cmrn vg nb vdd vss lulfilt_ota
 
 * integrating capacitors, top plate on the output
 * Each plate is four 27.75 um units, drawn interleaved with the other plate's

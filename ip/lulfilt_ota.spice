@@ -1,6 +1,6 @@
 * lulfilt Kaiser transconductor
 
-.subckt lulfilt_ota inp inn outp outn cmsp cmsn vcm vg nb vdd vss
+.subckt lulfilt_ota inp inn outp outn cmsp cmsn cmrp cmrn vg nb vdd vss
 
 * Each device is written finger by finger, exactly as the layout draws it, because
 * the kit's models are binned by finger width (nfet_01v8_lvt changes bin at 7 um).
@@ -31,13 +31,33 @@ xmlb1 outp cmy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 
 xmlb2 outp cmy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMLA1
 
 * common-mode feedback, differential-difference pairs
-xmd1 cmx cmsp dt1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one 12 um finger, 120 um2 as M1; larger sense gates spread the BP node's capacitance, and so Q, across the codes
-xmd2 cmy vcm dt1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XMD1
-xmd3 cmx cmsn dt2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XMD1
-xmd4 cmy vcm dt2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XMD1
-xmdt1 dt1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ one 24 um finger, half of nb's unit, I_B/2 a pair
-xmdt2 dt2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMDT1
-xmdx cmx cmx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ balances cmy
-xmdy cmy cmy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load unit; a rise of the outputs lowers its current
+* The DDA runs at 3 I_B, so the cmy diode is three load units. The output
+* common-mode offset is about 2 n Ut times the diode-to-load current error, and
+* three units cut the diode's share of it by 1.7 while the faster cmy pole adds
+* margin.
+* Drive cmrp and cmrn with a common-mode voltage that carries no differential
+* signal. A reference that moves with the differential input moves the pair's
+* tail node and couples through the sense gate into the output, which floors
+* the low-pass response near -40 dB.
+xmd1a cmx cmsp dt1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two 6 um fingers a device, 120 um2 as M1; larger sense gates spread the BP node's capacitance, and so Q, across the codes
+xmd1b cmx cmsp dt1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMD1A
+xmd2a cmy cmrp dt1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMD1A, matched with it
+xmd2b cmy cmrp dt1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMD2A
+xmd3a cmx cmsn dt2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMD1A
+xmd3b cmx cmsn dt2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMD1A
+xmd4a cmy cmrn dt2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMD3A, matched with it
+xmd4b cmy cmrn dt2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMD4A
+xmdt1a dt1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three tail fingers a pair, 3 I_B/2
+xmdt1b dt1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMDT1A
+xmdt1c dt1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMDT1A
+xmdt2a dt2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMDT1A
+xmdt2b dt2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMDT1A
+xmdt2c dt2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMDT1A
+xmdx1 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ balances cmy
+xmdx2 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMDX1
+xmdx3 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMDX1
+xmdy1 cmy cmy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load unit; a rise of the outputs lowers its current
+xmdy2 cmy cmy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMDY1
+xmdy3 cmy cmy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMDY1
 
 .ends lulfilt_ota

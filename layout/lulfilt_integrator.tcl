@@ -5,8 +5,9 @@
 # every terminal on the row's supply, so LVS drops it.
 set rows {
     pmos {pfet_01v8 6 6 top vdd {
-        {dummy vdd vdd vdd} {xmla1 vdd cmy outn} {xmlb1 outp cmy vdd} {xmdx vdd cmx cmx}
-        {xmdy cmy cmy vdd} {xmlb2 vdd cmy outp} {xmla2 outn cmy vdd} {dummy vdd vdd vdd}}}
+        {dummy vdd vdd vdd} {xmdx1 cmx cmx vdd} {xmla1 vdd cmy outn} {xmlb1 outp cmy vdd}
+        {xmdy1 vdd cmy cmy} {xmdy2 cmy cmy vdd} {xmdx2 vdd cmx cmx} {xmdy3 cmy cmy vdd}
+        {xmlb2 vdd cmy outp} {xmla2 outn cmy vdd} {xmdx3 cmx cmx vdd} {dummy vdd vdd vdd}}}
     m1 {nfet_01v8_lvt 6 10 bottom vss {
         {dummy vss vss vss} {xm1a1 sa inp outn} {xm1b1 outp inn sb}
         {xm1b2 sb inn outp} {xm1a2 outn inp sa} {dummy vss vss vss}}}
@@ -14,11 +15,15 @@ set rows {
         {dummy vss vss vss} {xm2a1 sa vg sm} {xm2b1 sm vg sb}
         {xm2b2 sb vg sm} {xm2a2 sm vg sa} {dummy vss vss vss}}}
     tail {nfet_01v8_lvt 24 10 bottom vss {
-        {dummy vss vss vss} {xmdt1 vss nb dt1} {xmta1 sa nb vss} {xmtb1 vss nb sb}
-        {xmtb2 sb nb vss} {xmta2 vss nb sa} {xmdt2 dt2 nb vss} {dummy vss vss vss}}}
-    dda {nfet_01v8_lvt 12 10 bottom vss {
-        {dummy vss vss vss} {xmd1 cmx cmsp dt1} {xmd2 dt1 vcm cmy}
-        {xmd4 cmy vcm dt2} {xmd3 dt2 cmsn cmx} {dummy vss vss vss}}}
+        {dummy vss vss vss} {xmta1 sa nb vss} {xmtb1 vss nb sb}
+        {xmtb2 sb nb vss} {xmta2 vss nb sa} {dummy vss vss vss}}}
+    ddatail {nfet_01v8_lvt 24 10 bottom vss {
+        {dummy vss vss vss} {xmdt1a dt1 nb vss} {xmdt2a vss nb dt2} {xmdt2b dt2 nb vss}
+        {xmdt1b vss nb dt1} {xmdt1c dt1 nb vss} {xmdt2c vss nb dt2} {dummy vss vss vss}}}
+    dda {nfet_01v8_lvt 6 10 bottom vss {
+        {dummy vss vss vss} {xmd1a cmx cmsp dt1} {xmd3a dt2 cmsn cmx} {xmd2a cmy cmrp dt1}
+        {xmd2b dt1 cmrp cmy} {xmd4b cmy cmrn dt2} {xmd4a dt2 cmrn cmy} {xmd3b cmx cmsn dt2}
+        {xmd1b dt1 cmsp cmx} {dummy vss vss vss}}}
 }
 
 # Floor plan from top to bottom. Every row sends its gates to one bus zone and
@@ -38,29 +43,34 @@ set plan {
     row  {m2 m2sd m2g}
     zone {m2g {vg}}
     tap  {}
-    zone {tsd {sa sb dt1 dt2 vss}}
+    zone {tsd {sa sb vss}}
     tap  {}
     row  {tail tsd tg}
     zone {tg {nb}}
     tap  {}
+    zone {dtsd {dt1 dt2 vss}}
+    tap  {}
+    row  {ddatail dtsd dtg}
+    zone {dtg {nb}}
+    tap  {}
     zone {dsd {cmx cmy dt1 dt2}}
     row  {dda dsd dg}
-    zone {dg {cmsp vcm cmsn}}
+    zone {dg {cmsp cmrp cmrn cmsn}}
     ring {pbottom}
 }
 
 # Metal3 straps that join the buses of one net across zones, at these x
-set straps {cmx -9 outn -6 sa -2 sb 2 outp 6 cmy 9 dt1 -14 dt2 14}
+set straps {cmx -9 outn -6 sa -2 sb 2 outp 6 cmy 9 dt1 -14 dt2 14 nb 18}
 
-set ports {inp inn outp outn cmsp cmsn vcm vg nb vdd vss}
-set pinzones {inp m1g inn m1g outp m1sd outn m1sd cmsp dg cmsn dg vcm dg
+set ports {inp inn outp outn cmsp cmsn cmrp cmrn vg nb vdd vss}
+set pinzones {inp m1g inn m1g outp m1sd outn m1sd cmsp dg cmsn dg cmrp dg cmrn dg
     vg m2g nb tg vdd ntop vss pbottom}
 
 # Spacing from one item of the plan to the next, in um
 set gaps {start,ring 0 ring,ring 1.6 ring,zone 1.2 zone,zone 1.0 zone,ring 1.2
     zone,row 1.0 row,zone 1.0 zone,tap 1.0 tap,zone 1.0 tap,row 1.0}
 
-set ringx 45.5
+set ringx 58.0
 set slotgap 0.6
 
 proc grid {value} {
@@ -205,7 +215,7 @@ proc draw_ota {} {
     }
 
     # Run the supply buses out to the rings
-    foreach {zone net} {psd vdd tsd vss} {
+    foreach {zone net} {psd vdd tsd vss dtsd vss} {
         foreach x [list -$ringx $ringx] {
             via via1 $x [dict get $busy $zone $net]
             dict lappend busx $zone,$net $x

@@ -7,7 +7,7 @@ set code_labels {200 "200 Hz code" 2k "2 kHz code" 20k "20 kHz code"}
 set code_colours {200 "#1f5fbf" 2k "#2e8b3e" 20k "#c0392b"}
 set temperatures {0 27 70}
 set temperature_colours {0 "#1f5fbf" 27 "#222222" 70 "#c0392b"}
-set steps {-40 -20 0 20 40}
+set steps {-60 -40 -20 0 20 40 60}
 set width 640
 set height 400
 
@@ -546,9 +546,9 @@ set script [png_header $path.new "f0 against vtune at [spoken_list $temperatures
 append script {
 set logscale y
 set format y "%.0s%c"
-set xlabel "vtune - vcm (mV)"
+set xlabel "vtune less the input common mode (mV)"
 set ylabel "f0 (Hz)"
-set xrange [-50:50]
+set xrange [-70:70]
 set key top center vertical maxrows 2 samplen 2 spacing 1.1
 }
 set items {}

@@ -11,7 +11,7 @@ lassign $argv params_path out
 
 set vcm 0.55
 set temps {0 27 70}
-set tunes_mv {-40 -30 -20 -10 0 10 20 30 40}
+set tunes_mv {-60 -50 -40 -30 -20 -10 0 10 20 30 40 50 60}
 set targets {200 2000 20000}
 set amplitudes_mvpp {20 60 100 200 300 400 600}
 set failures {}

@@ -1,32 +1,35 @@
 # lulfilt
 
-lulfilt is an always-on, programmable gm-C low-pass and band-pass biquad for SKY130, built from transistors. It sits between a battery current-sense amplifier and a 10 kS/s telemetry ADC in a power-management chip. Four identical weak-inversion Kaiser transconductors form a Tow-Thomas two-integrator loop with MIM integrating capacitors. A decade bias mirror sets f0 near 200 Hz, 2 kHz or 20 kHz, and one pin (vtune) trims f0 by tens of percent through the gate voltage of each transconductor's triode degeneration device. Q is 1, set by the bias of the damping transconductor alone. The filter draws 1.65 uA from vdd at its highest code (supply bench, tt, signoff/lulfilt.toml with the core extracted).
+lulfilt is an always-on, programmable gm-C low-pass and band-pass biquad for SKY130, built from transistors. It sits between a battery current-sense amplifier and a 10 kS/s telemetry ADC in a power-management chip. Four identical weak-inversion Kaiser transconductors form a Tow-Thomas two-integrator loop with MIM integrating capacitors. A decade bias mirror sets f0 near 200 Hz, 2 kHz or 20 kHz, and one pin (vtune) trims f0 by tens of percent through the gate voltage of each transconductor's triode degeneration device. Q is 1, set by the bias of the damping transconductor alone. Every common-mode loop takes the input pair's own average as its reference, so the nodes follow the driver's common mode and the low-pass gain does not. The filter draws 2.10 uA from vdd at its highest code (supply bench, tt, signoff/lulfilt.toml with the core extracted).
 
 The [datasheet](doc/datasheet.md) gives the electrical characteristics over corners and mismatch, the typical curves, application information and the SystemVerilog model.
 
 The transconductor follows A. Yúfera and A. Rueda, "Programmable Low-Voltage Continuous-Time Filter for Audio Applications" (section 2 for the transconductor, section 3 for the biquad and its tuning).
 
 ```
-     code0..2   iref 10 nA             vtune            vcm
-        |          |                     |               |
-   +----v----------v---+  nb nbq nbi  +--v----------+   |
-   | lulfilt_bias       |------------>| lulfilt_    |   |
-   | decade mirror      |  pb, pbuf   | vgbias      |-- vg to every transconductor
-   +--------------------+             +-------------+   |
-   inp,inn  +-----+  BP node   +------------+  LP node  |
-   -------->| gm1 |--+-------->| gm3 + C2   |--+--------------> lulfilt_buffer --> lpp, lpn
-            +-----+  |         +------------+  |        |
-            +-----+  |   C1 in the gm4 integrator       |
-         +->| gm2 |--+  (damping, BP to BP, crossed)    |
-         |  +-----+  |         +------------+  |        |
-         +-----------+<--------| gm4 + C1   |<-+  (LP to BP, crossed)
-                     |         +------------+           |
-                     +----------------------------------------> lulfilt_buffer --> bpp, bpn
+     code0..2   iref 10 nA             vtune
+        |          |                     |
+   +----v----------v---+   nb, nbq    +--v----------+
+   | lulfilt_bias       |------------>| lulfilt_    |
+   | decade mirror      |  pb, pbuf   | vgbias      |---- vg to every transconductor
+   +--------------------+             +-------------+
+                   +-----------------+
+   inp,inn ---+--->| lulfilt_average |---- icm to every cmrp and cmrn
+              |    +-----------------+
+              |     +-----+  BP node   +------------+  LP node
+              +---->| gm1 |--+-------->| gm3 + C2   |--+--------------> lulfilt_buffer --> lpp, lpn
+                    +-----+  |         +------------+  |
+                    +-----+  |   C1 in the gm4 integrator
+                 +->| gm2 |--+  (damping, BP to BP, crossed)
+                 |  +-----+  |         +------------+  |
+                 +-----------+<--------| gm4 + C1   |<-+  (LP to BP, crossed)
+                             |         +------------+
+                             +----------------------------------------> lulfilt_buffer --> bpp, bpn
 ```
 
 ## Results
 
-The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), spliced in unchanged by `make results` after the last whole run of `make test`. The first is the filter (signoff/lulfilt.toml), the second the drawn core alone (signoff/lulfilt_integrator.toml). Each row's bench is the part of its figure before the dot in the locked limits (for example trim.gain_200_db comes from the trim bench), and the Where column gives the corner, or the mismatch sample at tt, that set the worst value. The Status column says whether the figure comes from the schematic or from the extracted layout.
+The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), spliced in unchanged by `make results` after the last whole run of `make test`. The first is the filter (signoff/lulfilt.toml), the second the drawn core alone (signoff/lulfilt_integrator.toml). The third configuration, the whole filter drawn as one macro (signoff/lulfilt_macro.toml), has no layout yet, and its one row stands in signoff/pending. Each row's bench is the part of its figure before the dot in the locked limits (for example trim.gain_200_db comes from the trim bench), and the Where column gives the corner, or the mismatch sample at tt, that set the worst value. The Status column says whether the figure comes from the schematic or from the extracted layout.
 
 <!-- results begin -->
 
@@ -84,17 +87,16 @@ Rows that are missed, and parts that are not built yet, are listed in `signoff/p
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| inp, inn | input | differential input, whose common mode must equal vcm |
-| vcm | input | common-mode reference, 0.55 V nominal, drives gates only |
+| inp, inn | input | differential input, common mode 0.55 V nominal; the common mode is the filter's common-mode reference |
 | iref | input | 10 nA reference current sourced into the pin (an NMOS diode to vss) |
 | code0, code1, code2 | input | decade code at 1.8 V levels: code0 gives the 200 Hz code, code1 2 kHz, code2 20 kHz |
-| vtune | input | f0 trim, vcm - 40 mV to vcm + 40 mV, with vcm at the centre |
+| vtune | input | f0 trim, 60 mV either side of the input's common mode |
 | lpp, lpn | output | buffered low-pass output into the ADC's sampling capacitor |
 | bpp, bpn | output | buffered band-pass output into the ADC's sampling capacitor |
 
-The code pins are meant to be one-hot. With every code pin low the filter is unbiased, and a transconductor tail still carries tens of pA at 70 C. With two pins high their bias legs add, so code0 and code1 together give about 1.1 times the 2 kHz code's current (bias block run at tt).
+The code pins are meant to be one-hot. With every code pin low the filter is unbiased, and a transconductor tail still carries tens of pA at 70 C. With two pins high their bias legs add, so code0 and code1 together give about 1.07 times the 2 kHz code's current (legs of 1 and 14 units). The bias mirror is kicked on by the supply ramp. A code raised after the filter sat with every code low gets no kick and settles within about 17 ms at ss, 0 C, 1.62 V (Design review, finding K3).
 
-The gain of each transconductor follows its own source potential. Keep the input common mode at vcm: a shift of 1 mV moves the low-pass gain by about 0.16 dB (trim bench at tt, 2 kHz code, input common mode at vcm - 2 mV and vcm + 2 mV).
+The gain of each transconductor follows the common mode of its own inputs. Because every node follows the input's common mode, the low-pass gain moves by at most 0.017 dB when the input's common mode moves 5 mV either way with vtune held (trim bench, tt, every code). f0 follows vtune less the input's common mode instead, by -1.35 % per mV of input common mode at the 2 kHz code (tune bench, tt, vtune at the input's common mode), so drive vtune from the same level that sets your driver's common mode. The span of vtune covers the corners with the driver's common mode up to 5 mV off that level: f0 at the 200 Hz code reaches 70.5 Hz at ff_cold and the 20 kHz code 24.4 kHz at ss_hot with the driver 5 mV off in the worse direction (range bench).
 
 ## Drawn core
 
@@ -104,26 +106,27 @@ The core is lulfilt_integrator: one transconductor (lulfilt_ota, drawn as a cell
 
 | Cell | Size | Area (signoff) |
 |---|---|---|
-| lulfilt_ota | 92.0 um by 116.9 um | 10,761 um2 |
-| lulfilt_integrator | 129.6 um by 187.2 um | 24,277 um2 |
+| lulfilt_ota | 117.0 um by 141.5 um | 16,560 um2 |
+| lulfilt_integrator | 129.6 um by 211.8 um | 27,462 um2 |
 
-The transconductor is placed in five rows inside a p-tap ring on vss, with the PMOS row in its own n-well and n-tap ring on vdd:
+The transconductor is placed in six rows inside a p-tap ring on vss, with the PMOS row in its own n-well and n-tap ring on vdd:
 
 | Row | Order, with a dummy at each end |
 |---|---|
-| PMOS loads and CMFB diodes, 6/6 | MLA1 MLB1 MDX MDY MLB2 MLA2 |
+| PMOS loads and CMFB diodes, 6/6 | MDX1 MLA1 MLB1 MDY1 MDY2 MDX2 MDY3 MLB2 MLA2 MDX3 |
 | followers M1, 6/10 | M1A1 M1B1 M1B2 M1A2 |
 | degeneration M2, 22/5.5 | M2A1 M2B1 M2B2 M2A2 |
-| tails, 24/10 | MDT1 MTA1 MTB1 MTB2 MTA2 MDT2 |
-| CMFB sense pairs, 12/10 | MD1 MD2 MD4 MD3 |
+| tails, 24/10 | MTA1 MTB1 MTB2 MTA2 |
+| DDA tails, 24/10 | MDT1A MDT2A MDT2B MDT1B MDT1C MDT2C |
+| DDA pairs, 6/10 | MD1A MD3A MD2A MD2B MD4B MD4A MD3B MD1B |
 
-The followers, the two halves of the degeneration device and the tails are common-centroid. The sense devices that feed cmx (MD1, MD3) sit outside those that feed cmy (MD2, MD4), so a linear gradient cancels in the sum that sets the output common mode. Every dummy has its own diffusion with all its terminals on its ring's supply. The eight 27.75 um MIM units form a checkerboard of the outp and outn plates in two rows above the transconductor, with the output buses in the channel between the rows. Every port is labelled on metal in the top cell of both cells. The planted layout fault (tests/faults/swapped_output.patch) lands one follower finger's drain on the wrong output, and LVS reports it.
+The followers, the two halves of the degeneration device and the tails are common-centroid. The loads of each output sit symmetric about the centre, with the three cmy diode units beside the centre (their centroid is a sixth of a slot off it, since three units in ten slots cannot share it exactly). In the DDA row the sense fingers (MD1, MD3) sit outside the reference fingers (MD2 on cmrp, MD4 on cmrn), and the two pairs' reference fingers sit on opposite sides of the centre, so a linear gradient cancels in the sum that sets the output common mode. Every dummy has its own diffusion with all its terminals on its ring's supply. The eight 27.75 um MIM units form a checkerboard of the outp and outn plates in two rows above the transconductor, with the output buses in the channel between the rows. Every port is labelled on metal in the top cell of both cells. The planted layout fault (tests/faults/swapped_output.patch) lands one follower finger's drain on the wrong output, and LVS reports it.
 
-The filter's rows are marked "on the schematic" in the first table because the bias mirror, the Vg bias, the buffers and the wiring between blocks are still schematics. The run's notes and each bench's cells.spice show the transconductors and integrators as "extracted by Magic".
+The filter's rows are marked "on the schematic" in the first table because the bias mirror, the Vg bias, the input average, the buffers and the wiring between blocks are still schematics. The run's notes and each bench's cells.spice show the transconductors and integrators as "extracted by Magic".
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, netgen, KLayout, Icarus Verilog, Tcl with tcllib, GNU make (and gnuplot for `make plots`, which installs it), and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, netgen, KLayout, Icarus Verilog, Tcl with tcllib, GNU make, and `signoff`, the project's sign-off command. `make plots` also needs gnuplot, which is Debian's package gnuplot-nox. scripts/plots.tcl runs `apt-get install -y gnuplot-nox` when gnuplot is missing, which needs root, or you can install it yourself first with `apt-get install gnuplot-nox`. CI does not run `make plots`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ```
 make sim     # the walk bench at tt: power-up, then each code with a tone at f0/10
@@ -137,7 +140,7 @@ Other targets:
 | make layout | draws lulfilt_ota and lulfilt_integrator with Magic into build/layout (GDS, never committed) |
 | make picture | renders the drawn integrator to doc/layout.png with KLayout |
 | make results | splices signoff's tables of the last whole run into this README |
-| make crossings | runs trim, cmfb, startup, leak, tune and range at the four corner crossings of doc/crossings.rst |
+| make crossings | runs trim, cmfb, startup, leak, tune and range at the four corner crossings of doc/crossings.rst; `tclsh scripts/crossings_tables.tcl doc/crossings.rst build/crossings` then writes that document's results |
 | make sweeps | fits the model at tt and runs it over code, vtune, temperature and amplitude into doc/sweeps (outside CI) |
 | make plots | draws the datasheet's plots into doc/plots from transistor runs at tt and the model sweeps (outside CI) |
 
@@ -151,9 +154,9 @@ Other targets:
 | model/ | the real-number SystemVerilog model of the biquad and its self-checking testbench |
 | layout/ | the Magic Tcl script that draws the core from the kit's device generators, and the script that renders its picture |
 | benches/ | ngspice decks, the shared fixture and ADC load model, and the Tcl scripts that turn sampled waveforms into figures |
-| signoff/ | the locked limits, the two configurations (the filter, kind models, and the drawn core, kind analog), and the pending list |
+| signoff/ | the locked limits, the three configurations (the filter, kind models; the drawn core, kind analog; the macro, kind analog, not drawn yet), and the pending list |
 | crossings/ | a configuration that adds the four corner crossings to the filter's, for runs outside CI |
 | datasheet/ | a configuration that adds the f0 tuning bench for the datasheet's curves, for runs outside CI |
 | doc/ | the datasheet, the design review table, the design notes, the corner crossings, the model sweeps and the plots |
-| scripts/ | the model's fit and run procedures, the sweeps and plot scripts, and the script that splices signoff's tables into this README |
+| scripts/ | the model's fit and run procedures, the sweeps and plot scripts, the check of the LP gain against the input common mode, the crossings tables, and the script that splices signoff's tables into this README |
 | tests/ | tests of the Tcl scripts and the model, their case files, and the planted faults |

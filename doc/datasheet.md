@@ -1,14 +1,15 @@
 # lulfilt datasheet
 
-lulfilt is an always-on gm-C biquad for SKY130 with a differential low-pass and a differential band-pass output. You place it between a battery current-sense amplifier and a 10 kS/s telemetry ADC: it takes the amplifier's differential output at the common mode that you give it on vcm, and its two output buffers drive the ADC's 2 pF sampling capacitors directly. Three code pins set f0 near 200 Hz, 2 kHz or 20 kHz, and one analog pin (vtune) trims f0 within each code. Q is 1 and the low-pass gain is 0 dB.
+lulfilt is an always-on gm-C biquad for SKY130 with a differential low-pass and a differential band-pass output. You place it between a battery current-sense amplifier and a 10 kS/s telemetry ADC: it takes the amplifier's differential output at the amplifier's own common mode, which becomes the filter's common-mode reference, and its two output buffers drive the ADC's 2 pF sampling capacitors directly. Three code pins set f0 near 200 Hz, 2 kHz or 20 kHz, and one analog pin (vtune) trims f0 within each code. Q is 1 and the low-pass gain is 0 dB.
 
-The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion Kaiser transconductors (A. Yúfera and A. Rueda, "Programmable Low-Voltage Continuous-Time Filter for Audio Applications", sections 2 and 3). Each transconductor is a pair of source followers joined by a MOS degeneration device in triode, whose gate voltage vg sets Gm. A decade bias mirror switches the bias current, and a diode-connected replica of the degeneration device turns vtune into vg.
+The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion Kaiser transconductors (A. Yúfera and A. Rueda, "Programmable Low-Voltage Continuous-Time Filter for Audio Applications", sections 2 and 3). Each transconductor is a pair of source followers joined by a MOS degeneration device in triode, whose gate voltage vg sets Gm. A decade bias mirror switches the bias current, and a diode-connected replica of the degeneration device turns vtune into vg. A pair of poly resistors averages the input pair, and every common-mode loop takes that average as its reference.
 
 ## Features
 
 - f0 of 200 Hz, 2 kHz and 20 kHz from three one-hot code pins, each trimmed by vtune over at least ±15 %
 - Q of 1 and low-pass gain of 0 dB, set by bias ratios only, with no trim other than vtune
-- 1.65 uA from vdd at the 20 kHz code (tt), 1.62 V to 1.98 V, 0 C to 70 C
+- 2.10 uA from vdd at the 20 kHz code (tt), 1.62 V to 1.98 V, 0 C to 70 C
+- low-pass gain and Q independent of the driver's common mode, which is the filter's common-mode reference
 - buffered outputs that settle into a 2 pF switched sampling capacitor at 10 kS/s
 - a drawn and LVS-clean core (one transconductor with its common-mode feedback and MIM pair), which every figure below simulates extracted
 - a real-number SystemVerilog model, fitted from block runs at each corner, for long records
@@ -16,21 +17,24 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 ## Block diagram
 
 ```
-     code0..2   iref 10 nA             vtune            vcm
-        |          |                     |               |
-   +----v----------v---+  nb nbq nbi  +--v----------+   |
-   | lulfilt_bias       |------------>| lulfilt_    |   |
-   | decade mirror      |  pb, pbuf   | vgbias      |-- vg to every transconductor
-   +--------------------+             +-------------+   |
-   inp,inn  +-----+  BP node   +------------+  LP node  |
-   -------->| gm1 |--+-------->| gm3 + C2   |--+--------------> lulfilt_buffer --> lpp, lpn
-            +-----+  |         +------------+  |        |
-            +-----+  |   C1 in the gm4 integrator       |
-         +->| gm2 |--+  (damping, BP to BP, crossed)    |
-         |  +-----+  |         +------------+  |        |
-         +-----------+<--------| gm4 + C1   |<-+  (LP to BP, crossed)
-                     |         +------------+           |
-                     +----------------------------------------> lulfilt_buffer --> bpp, bpn
+     code0..2   iref 10 nA             vtune
+        |          |                     |
+   +----v----------v---+   nb, nbq    +--v----------+
+   | lulfilt_bias       |------------>| lulfilt_    |
+   | decade mirror      |  pb, pbuf   | vgbias      |---- vg to every transconductor
+   +--------------------+             +-------------+
+                   +-----------------+
+   inp,inn ---+--->| lulfilt_average |---- icm to every cmrp and cmrn
+              |    +-----------------+
+              |     +-----+  BP node   +------------+  LP node
+              +---->| gm1 |--+-------->| gm3 + C2   |--+--------------> lulfilt_buffer --> lpp, lpn
+                    +-----+  |         +------------+  |
+                    +-----+  |   C1 in the gm4 integrator
+                 +->| gm2 |--+  (damping, BP to BP, crossed)
+                 |  +-----+  |         +------------+  |
+                 +-----------+<--------| gm4 + C1   |<-+  (LP to BP, crossed)
+                             |         +------------+
+                             +----------------------------------------> lulfilt_buffer --> bpp, bpn
 ```
 
 ## Ports
@@ -38,12 +42,11 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V | supply and ground |
-| inp, inn | input | common mode at vcm; 60 mVpp differential is the THD test level | differential input, specified with 10 kOhm of source resistance on each side |
-| vcm | input | 0.55 V | common-mode reference; drives gates only |
+| inp, inn | input | common mode 0.55 V nominal; 60 mVpp differential is the THD test level | differential input, specified with 10 kOhm of source resistance on each side; its common mode is the filter's common-mode reference, and the averaging resistors load it with 7.4 MOhm differentially |
 | iref | input | 10 nA into the pin | reference current into an NMOS diode to vss |
 | code0, code1, code2 | input | 0 V or vdd, one-hot | code0 selects 200 Hz, code1 2 kHz, code2 20 kHz |
-| vtune | input | vcm - 40 mV to vcm + 40 mV | f0 trim; vtune above vcm raises f0 |
-| lpp, lpn | output | about vcm plus one PMOS source-gate drop | buffered low-pass output |
+| vtune | input | input common mode - 60 mV to + 60 mV | f0 trim; vtune above the input's common mode raises f0 |
+| lpp, lpn | output | about the input's common mode plus one PMOS source-gate drop | buffered low-pass output |
 | bpp, bpn | output | as lpp, lpn | buffered band-pass output |
 
 ## Electrical characteristics
@@ -104,9 +107,9 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 ## Application information
 
-**Input common mode.** Each transconductor's Gm follows the common mode of its own inputs, so keep the input common mode at vcm. A shift of 1 mV moves the low-pass gain by about 0.16 dB (trim bench at tt, 2 kHz code, input common mode at vcm - 2 mV and vcm + 2 mV). If your current-sense amplifier has its own common-mode loop, give it the same vcm.
+**Input common mode.** Each transconductor's Gm follows the common mode of its own inputs. The filter's nodes follow the input's common mode, so the low-pass gain and Q do not: moving the input's common mode 5 mV either way with vtune held changes the low-pass gain by at most 0.017 dB (trim bench, tt, every code). f0 follows vtune less the input's common mode, by -1.35 % per mV at the 2 kHz code (tune bench, tt, vtune at the input's common mode). Drive vtune from the same level that sets your current-sense amplifier's common mode. A trim made with the amplifier connected absorbs its static offset. The span of vtune covers the corners with the amplifier's common mode up to 5 mV off vtune's reference: with 5 mV in the worse direction the 200 Hz code still reaches 70.5 Hz at ff_cold and the 20 kHz code 24.4 kHz at ss_hot (range bench).
 
-**Codes.** Drive exactly one code pin high. With every code pin low the filter is unbiased and its nodes drift. With two pins high their bias legs add, so code0 with code1 gives about 1.1 times the 2 kHz code's current. You can change the code while the filter runs. The walk bench powers up at the 200 Hz code, changes to 2 kHz at 100 ms and to 20 kHz at 115 ms, and the low-pass gain of a tone at f0/10 of each code is within 0.08 dB of 0 dB after each change (tt).
+**Codes.** Drive exactly one code pin high. With every code pin low the filter is unbiased and its nodes drift. With two pins high their bias legs add, so code0 with code1 gives about 1.07 times the 2 kHz code's current (legs of 1 and 14 units). You can change the code while the filter runs. The walk bench powers up at the 200 Hz code, changes to 2 kHz at 100 ms and to 20 kHz at 115 ms, and the low-pass gain of a tone at f0/10 of each code is within 0.08 dB of 0 dB after each change (tt).
 
 **Trim.** vtune trims f0 by moving vg. At vtune = vcm the codes sit at 294 Hz, 2.61 kHz and 20.8 kHz at tt and 27 C (tuning bench), so the trim for 200 Hz is about -21 mV and for 20 kHz about -3 mV. The span of ±40 mV covers the process, supply and temperature corners at every code; the f0_lowest and f0_highest rows show the ends.
 
@@ -130,10 +133,10 @@ The core, lulfilt_integrator, is one transconductor (lulfilt_ota) with its commo
 
 | Cell | Size | Area |
 |---|---|---|
-| lulfilt_ota | 92.0 um by 116.9 um | 10,761 um2 |
-| lulfilt_integrator | 129.6 um by 187.2 um | 24,277 um2 |
+| lulfilt_ota | 117.0 um by 141.5 um | 16,560 um2 |
+| lulfilt_integrator | 129.6 um by 211.8 um | 27,462 um2 |
 
-The followers, the two halves of the degeneration device and the tails are placed common-centroid, with dummies on their own diffusion at the row ends. The eight 27.75 um MIM units of the integrator form a checkerboard of the two output plates. Every port of both cells is labelled on metal in the top cell. Magic and KLayout find no DRC error, and netgen matches the extraction with the schematic (signoff/lulfilt_integrator.toml).
+The followers, the two halves of the degeneration device, the tails and the DDA's tails and pairs are placed common-centroid, with dummies on their own diffusion at the row ends. The eight 27.75 um MIM units of the integrator form a checkerboard of the two output plates. Every port of both cells is labelled on metal in the top cell. Magic and KLayout find no DRC error, and netgen matches the extraction with the schematic (signoff/lulfilt_integrator.toml).
 
 ## Rows not met
 
