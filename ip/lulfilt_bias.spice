@@ -3,7 +3,7 @@
 .subckt lulfilt_bias iref code0 code1 code2 nb nbq pb pbuf vdd vss
 
 * Set I_B with the reference finger count. Each finger is one leg unit, so the
-* code currents go as 1/nref, and one finger more or less moves them by about 7 %.
+* code currents go as 1/nref, and one finger more or less moves them by about 4 %.
 .param nref = 25
 
 * Set the Q ratio as the nbq copy's width against the 20 um pb diode
@@ -45,7 +45,7 @@ xnbq nbq nbq vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=10 nf=4 ad=6.96 as=10.44
 * its line at microamps instead of the 200 Hz code's 0.4 nA. Once nb is up, xdone
 * empties k and the kick ends; xhold keeps k at vss in a DC solution.
 xck k vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against a few fF to vss lifts k to nearly vdd; bottom plate on vdd
-xkick pb k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ still microamps when kicked; L = 8 um halves its off current, which is the largest single leak on pb at 70 C
+xkick pb k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ still microamps when kicked; L = 8 um rather than 4 um halves the off current that it adds to pb at 70 C
 xdone k nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ conducts nanoamps once nb is up, emptying k in tens of microseconds
 xhold k vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, its picoamps hold k at vss in a DC solution and take minutes to empty xck
 

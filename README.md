@@ -35,48 +35,54 @@ The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), sp
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| low-pass passband gain, 200 Hz code, after Vg trim | at least -0.5, at most 0.5 | 0.30635 | dB | ff_cold | -0.031094 | 0.30635 | met on the schematic |
-| low-pass passband gain, 2 kHz code, after Vg trim | at least -0.5, at most 0.5 | 0.19578 | dB | ff_cold | -0.087957 | 0.19578 | met on the schematic |
-| low-pass passband gain, 20 kHz code, after Vg trim | at least -0.5, at most 0.5 | -0.14479 | dB | ss_cold | -0.14479 | 0.06193 | met on the schematic |
-| low-pass passband gain, 200 Hz code, fixed-seed mismatch | at least -0.5, at most 0.5 | 0.53763 | dB | tt sample 6 | -0.48871 | 0.53763 | missed on the schematic |
-| low-pass passband gain, 2 kHz code, fixed-seed mismatch | at least -0.5, at most 0.5 | 0.39511 | dB | tt sample 15 | -0.37803 | 0.39511 | met on the schematic |
-| low-pass passband gain, 20 kHz code, fixed-seed mismatch | at least -0.5, at most 0.5 | -0.36255 | dB | tt sample 14 | -0.36255 | 0.20744 | met on the schematic |
-| Q, 200 Hz code, after Vg trim | at least 0.9, at most 1.1 | 0.97193 |  | ff_hot | 0.97193 | 0.99319 | met on the schematic |
-| Q, 2 kHz code, after Vg trim | at least 0.9, at most 1.1 | 0.99007 |  | ff_cold | 0.99007 | 1.0059 | met on the schematic |
-| Q, 20 kHz code, after Vg trim | at least 0.9, at most 1.1 | 1.0317 |  | ss_hot | 1.0186 | 1.0317 | met on the schematic |
-| Q, 200 Hz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 0.95201 |  | tt sample 15 | 0.95201 | 1.0408 | met on the schematic |
-| Q, 2 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0483 |  | tt sample 10 | 0.97074 | 1.0483 | met on the schematic |
-| Q, 20 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0634 |  | tt sample 10 | 0.99775 | 1.0634 | met on the schematic |
-| f0 at the 200 Hz code with vtune at the low end of its span | at most 200 | 176.4 | Hz | ff_cold | 95.185 | 176.4 | met on the schematic |
-| f0 at the 20 kHz code with vtune at the high end of its span | at least 20000 | 21738 | Hz | ss_hot | 21738 | 34558 | met on the schematic |
-| f0 rise at the high end of vtune, 2 kHz code | at least 15 | 41.651 | % | ff_hot | 41.651 | 45.23 | met on the schematic |
-| f0 fall at the low end of vtune, 2 kHz code | at least 15 | 47.413 | % | ff_hot | 47.413 | 55.403 | met on the schematic |
-| THD at the low-pass output, 60 mVpp differential at 200 Hz, 2 kHz code | at most -40 | -61.169 | dB | ss_hot | -69.386 | -61.169 | met on the schematic |
-| whole circuit in transient with the ADC load: 200 Hz tone gain at the 2 kHz code | at least -0.5, at most 0.5 | 0.2264 | dB | ff_cold | -0.0552 | 0.2264 | met on the schematic |
-| power-up, then passband gain at the 200 Hz code | at least -0.5, at most 0.5 | 0.0752 | dB | tt | 0.0752 | 0.0752 | met on the schematic |
-| passband gain after stepping to the 2 kHz code | at least -0.5, at most 0.5 | 0.0237 | dB | tt | 0.0237 | 0.0237 | met on the schematic |
-| passband gain after stepping to the 20 kHz code | at least -0.5, at most 0.5 | 0.0028 | dB | tt | 0.0028 | 0.0028 | met on the schematic |
-| common-mode loop phase margin, BP node, 200 Hz code | at least 45 | 70.721 | deg | ff_cold | 70.721 | 76.962 | met on the schematic |
-| common-mode loop phase margin, BP node, 2 kHz code | at least 45 | 63.852 | deg | ff_cold | 63.852 | 72.241 | met on the schematic |
-| common-mode loop phase margin, BP node, 20 kHz code | at least 45 | 57.726 | deg | ff_cold | 57.726 | 65.726 | met on the schematic |
-| common-mode loop phase margin, LP node, 200 Hz code | at least 45 | 83.541 | deg | ff_cold | 83.541 | 85.828 | met on the schematic |
-| common-mode loop phase margin, LP node, 2 kHz code | at least 45 | 80.935 | deg | ff_cold | 80.935 | 84.218 | met on the schematic |
-| common-mode loop phase margin, LP node, 20 kHz code | at least 45 | 78.525 | deg | ff_cold | 78.525 | 81.862 | met on the schematic |
-| supply ramp to both nodes within 10 mV of vcm, 200 Hz code | at most 20 | 14.903 | ms | ss_cold | 6.9009 | 14.903 | met on the schematic |
-| vdd current at the 20 kHz code, ADC load switching | at most 2.5 | 1.65 | uA | tt | 1.65 | 1.65 | met on the schematic |
-| off-leg leakage as a share of the 200 Hz code's branch current, at 70 C | at most 1 | 0.68833 | % | ss_cold temp=70 | 0.50847 | 0.68833 | met on the schematic |
-| model f0 against the transistors, 200 Hz code | at least -3, at most 3 | -1.2683 | % | ff_cold | -1.2683 | -0.98211 | met on the schematic |
-| model f0 against the transistors, 2 kHz code | at least -3, at most 3 | -0.73569 | % | ff_hot | -0.73569 | -0.58826 | met on the schematic |
-| model f0 against the transistors, 20 kHz code | at least -3, at most 3 | 2.0456 | % | ff_cold | 0.80042 | 2.0456 | met on the schematic |
-| THD-limited input over integrated output noise from .noise, 20 kHz code | at least 50 | 54.449 | dB | ss_hot | 54.449 | 56.988 | met on the schematic (stretch) |
+| low-pass passband gain, 200 Hz code, after Vg trim | at least -0.5, at most 0.5 | 0.19471 | dB | ff_cold | -0.16685 | 0.19471 | met on the schematic |
+| low-pass passband gain, 2 kHz code, after Vg trim | at least -0.5, at most 0.5 | 0.13462 | dB | ff_cold | -0.13233 | 0.13462 | met on the schematic |
+| low-pass passband gain, 20 kHz code, after Vg trim | at least -0.5, at most 0.5 | -0.17426 | dB | ss_cold | -0.17426 | -0.00092504 | met on the schematic |
+| low-pass passband gain, 200 Hz code, fixed-seed mismatch | at least -0.5, at most 0.5 | 0.33395 | dB | tt sample 3 | -0.1848 | 0.33395 | met on the schematic |
+| low-pass passband gain, 2 kHz code, fixed-seed mismatch | at least -0.5, at most 0.5 | 0.32761 | dB | tt sample 3 | -0.22221 | 0.32761 | met on the schematic |
+| low-pass passband gain, 20 kHz code, fixed-seed mismatch | at least -0.5, at most 0.5 | -0.24769 | dB | tt sample 15 | -0.24769 | 0.2022 | met on the schematic |
+| Q, 200 Hz code, after Vg trim | at least 0.9, at most 1.1 | 0.98663 |  | ff_hot | 0.98663 | 1.0061 | met on the schematic |
+| Q, 2 kHz code, after Vg trim | at least 0.9, at most 1.1 | 1.0075 |  | ss_hot | 0.99338 | 1.0075 | met on the schematic |
+| Q, 20 kHz code, after Vg trim | at least 0.9, at most 1.1 | 1.0328 |  | ff_hot | 1.0143 | 1.0328 | met on the schematic |
+| Q, 200 Hz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0396 |  | tt sample 10 | 0.96298 | 1.0396 | met on the schematic |
+| Q, 2 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0426 |  | tt sample 10 | 0.96718 | 1.0426 | met on the schematic |
+| Q, 20 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0563 |  | tt sample 10 | 0.99022 | 1.0563 | met on the schematic |
+| f0 at the 200 Hz code with vtune at the low end of its span | at most 200 | 67.286 | Hz | ff_hot | 32.022 | 67.286 | met on the schematic |
+| f0 at the 20 kHz code with vtune at the high end of its span | at least 20000 | 24786 | Hz | ss_hot | 24786 | 32788 | met on the schematic |
+| f0 rise at the high end of vtune, 2 kHz code | at least 15 | 55.407 | % | ff_hot | 55.407 | 57.629 | met on the schematic |
+| f0 fall at the low end of vtune, 2 kHz code | at least 15 | 65.68 | % | ff_hot | 65.68 | 74.402 | met on the schematic |
+| THD at the low-pass output, 60 mVpp differential at 200 Hz, 2 kHz code | at most -40 | -55.791 | dB | ss_cold | -68.591 | -55.791 | met on the schematic |
+| whole circuit in transient with the ADC load: 200 Hz tone gain at the 2 kHz code | at least -0.5, at most 0.5 | 0.1651 | dB | ff_cold | -0.0993 | 0.1651 | met on the schematic |
+| power-up, then passband gain at the 200 Hz code | at least -0.5, at most 0.5 | 0.0905 | dB | tt | 0.0905 | 0.0905 | met on the schematic |
+| passband gain after stepping to the 2 kHz code | at least -0.5, at most 0.5 | 0.0139 | dB | tt | 0.0139 | 0.0139 | met on the schematic |
+| passband gain after stepping to the 20 kHz code | at least -0.5, at most 0.5 | -0.021 | dB | tt | -0.021 | -0.021 | met on the schematic |
+| common-mode loop phase margin, BP node, 200 Hz code | at least 45 | 81.364 | deg | ff_cold | 81.364 | 84.357 | met on the schematic |
+| common-mode loop phase margin, BP node, 2 kHz code | at least 45 | 76.005 | deg | ff_cold | 76.005 | 80.872 | met on the schematic |
+| common-mode loop phase margin, BP node, 20 kHz code | at least 45 | 68.819 | deg | ff_cold | 68.819 | 73.135 | met on the schematic |
+| common-mode loop phase margin, LP node, 200 Hz code | at least 45 | 87.324 | deg | ff_cold | 87.324 | 88.289 | met on the schematic |
+| common-mode loop phase margin, LP node, 2 kHz code | at least 45 | 85.971 | deg | ff_cold | 85.971 | 87.468 | met on the schematic |
+| common-mode loop phase margin, LP node, 20 kHz code | at least 45 | 83.451 | deg | ff_cold | 83.451 | 84.882 | met on the schematic |
+| supply ramp to both nodes within 10 mV of vcm, 200 Hz code | at most 20 | 0.10001 | ms | ss_hot | 0.062615 | 0.10001 | met on the schematic |
+| vdd current at the 20 kHz code, ADC load switching | at most 2.5 | 2.0961 | uA | tt | 2.0961 | 2.0961 | met on the schematic |
+| off-leg leakage as a share of the 200 Hz code's branch current, at 70 C | at most 1 | 0.63705 | % | ss_cold temp=70 | 0.50139 | 0.63705 | met on the schematic |
+| model f0 against the transistors, 200 Hz code | at least -3, at most 3 | -1.5892 | % | ff_cold | -1.5892 | -1.2577 | met on the schematic |
+| model f0 against the transistors, 2 kHz code | at least -3, at most 3 | -1.0417 | % | ff_hot | -1.0417 | -0.89735 | met on the schematic |
+| model f0 against the transistors, 20 kHz code | at least -3, at most 3 | 1.8311 | % | ff_cold | 0.90896 | 1.8311 | met on the schematic |
+| THD-limited input over integrated output noise from .noise, 20 kHz code | at least 50 | 54.433 | dB | ss_hot | 54.433 | 56.971 | met on the schematic (stretch) |
 
 Copied unchanged from build/signoff/lulfilt/spec/table.md by scripts/splice_table.tcl.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| common-mode loop phase margin of the drawn integrator alone, least of the 200 Hz, 2 kHz and 20 kHz codes | at least 45 | 78.451 | deg | ff_cold | 78.451 | 81.585 | met |
+| common-mode loop phase margin of the drawn integrator alone, least of the 200 Hz, 2 kHz and 20 kHz codes | at least 45 | 82.184 | deg | ff_cold | 82.184 | 83.465 | met |
 
 Copied unchanged from build/signoff/lulfilt_integrator/spec/table.md by scripts/splice_table.tcl.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| low-pass passband gain of the drawn filter, 2 kHz code, after Vg trim | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+
+Copied unchanged from build/signoff/lulfilt_macro/spec/table.md by scripts/splice_table.tcl.
 
 <!-- results end -->
 
@@ -144,7 +150,7 @@ Other targets:
 | make sweeps | fits the model at tt and runs it over code, vtune, temperature and amplitude into doc/sweeps (outside CI) |
 | make plots | draws the datasheet's plots into doc/plots from transistor runs at tt and the model sweeps (outside CI) |
 
-`make test` took 279 s on 8 cores in the last full run, from a clean clone with an empty HOME. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
+`make test` took 412 s on 8 cores in the last full run, from a clean clone with an empty HOME. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
 
 ## Layout of the repository
 

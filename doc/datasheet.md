@@ -51,41 +51,44 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 
 ## Electrical characteristics
 
-Every figure below comes from the last whole run of `make test` (signoff run of signoff/lulfilt.toml and signoff/lulfilt_integrator.toml). Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted" means that all four transconductors and both integrators are simulated from the extraction of the drawn core (capacitance only), while the bias mirror, the Vg bias, the buffers and the wiring between blocks are schematics. Every output is loaded with the ADC model (2 pF switched at 10 kS/s) and every input is fed through 10 kOhm.
+Every figure below comes from the last whole run of `make test` (signoff run of signoff/lulfilt.toml and signoff/lulfilt_integrator.toml, from a clean clone). Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted" means that all four transconductors and both integrators are simulated from the extraction of the drawn core (capacitance only), while the bias mirror, the Vg bias, the input average, the buffers and the wiring between blocks are schematics. Every output is loaded with the ADC model (2 pF switched at 10 kS/s) and every input is fed through 10 kOhm.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| LP passband gain, 200 Hz code | vtune trimmed to f0 = 200 Hz | -0.031 dB | 0.146 dB | 0.306 dB | ±0.5 dB | trim | extracted |
-| LP passband gain, 2 kHz code | vtune trimmed to f0 = 2 kHz | -0.088 dB | 0.064 dB | 0.196 dB | ±0.5 dB | trim | extracted |
-| LP passband gain, 20 kHz code | vtune trimmed to f0 = 20 kHz | -0.145 dB | -0.037 dB | 0.062 dB | ±0.5 dB | trim | extracted |
-| LP passband gain, 200 Hz code, mismatch | 20 seeds at tt | -0.489 dB | 0.146 dB | **0.538 dB** | ±0.5 dB | trim | extracted, **missed** |
-| LP passband gain, 2 kHz code, mismatch | 20 seeds at tt | -0.378 dB | 0.064 dB | 0.395 dB | ±0.5 dB | trim | extracted |
-| LP passband gain, 20 kHz code, mismatch | 20 seeds at tt | -0.363 dB | -0.037 dB | 0.207 dB | ±0.5 dB | trim | extracted |
-| Q, 200 Hz code | trimmed | 0.972 | 0.984 | 0.993 | 0.9 to 1.1 | trim | extracted |
-| Q, 2 kHz code | trimmed | 0.990 | 0.998 | 1.006 | 0.9 to 1.1 | trim | extracted |
-| Q, 20 kHz code | trimmed | 1.019 | 1.026 | 1.032 | 0.9 to 1.1 | trim | extracted |
-| Q, 200 Hz code, mismatch | 20 seeds at tt | 0.952 | 0.984 | 1.041 | 0.9 to 1.1 | trim | extracted |
-| Q, 2 kHz code, mismatch | 20 seeds at tt | 0.971 | 0.998 | 1.048 | 0.9 to 1.1 | trim | extracted |
-| Q, 20 kHz code, mismatch | 20 seeds at tt | 0.998 | 1.026 | 1.063 | 0.9 to 1.1 | trim | extracted |
-| Lowest f0 | 200 Hz code, vtune = vcm - 40 mV | 95.2 Hz | 130.7 Hz | 176.4 Hz | at most 200 Hz | range | extracted |
-| Highest f0 | 20 kHz code, vtune = vcm + 40 mV | 21.74 kHz | 27.87 kHz | 34.56 kHz | at least 20 kHz | range | extracted |
-| f0 rise at vtune = vcm + 40 mV | 2 kHz code, against vtune = vcm | 41.7 % | 43.8 % | 45.2 % | at least 15 % | tune | extracted |
-| f0 fall at vtune = vcm - 40 mV | 2 kHz code, against vtune = vcm | 47.4 % | 52.0 % | 55.4 % | at least 15 % | tune | extracted |
-| THD, LP output | 60 mVpp differential at 200 Hz, 2 kHz code, trimmed | -69.4 dB | -69.4 dB | -61.2 dB | at most -40 dB | thd | extracted |
-| LP gain in transient | same tone, from the ADC samples | -0.055 dB | 0.097 dB | 0.226 dB | ±0.5 dB | thd | extracted |
-| LP gain after power-up and each code step | tone at f0/10 of the 200 Hz, 2 kHz and 20 kHz codes, tt only | 0.003 dB | | 0.075 dB | ±0.5 dB | walk | extracted |
-| Common-mode phase margin, BP node | 200 Hz, 2 kHz and 20 kHz codes | 57.7 deg (20 kHz) | 61.7 deg (20 kHz) | 77.0 deg (200 Hz) | at least 45 deg | cmfb | extracted |
-| Common-mode phase margin, LP node | 200 Hz, 2 kHz and 20 kHz codes | 78.5 deg (20 kHz) | 80.2 deg (20 kHz) | 85.8 deg (200 Hz) | at least 45 deg | cmfb | extracted |
-| Common-mode phase margin of the drawn integrator alone | least of the three codes | 78.5 deg | 80.1 deg | 81.6 deg | at least 45 deg | core | extracted (whole cell) |
-| Start-up | supply ramp to both nodes within 10 mV of vcm, 200 Hz code | 6.9 ms | 10.5 ms | 14.9 ms | at most 20 ms | startup | extracted |
-| Supply current | 20 kHz code, ADC load switching, tt only | | 1.65 uA | | at most 2.5 uA | supply | extracted |
-| Off-leg leakage | share of the 200 Hz code's branch current, every code low, 70 C | 0.51 % | 0.59 % | 0.69 % | at most 1 % | leak | extracted |
+| LP passband gain, 200 Hz code | vtune trimmed to f0 = 200 Hz | -0.167 dB | 0.023 dB | 0.195 dB | ±0.5 dB | trim | extracted |
+| LP passband gain, 2 kHz code | vtune trimmed to f0 = 2 kHz | -0.132 dB | 0.009 dB | 0.135 dB | ±0.5 dB | trim | extracted |
+| LP passband gain, 20 kHz code | vtune trimmed to f0 = 20 kHz | -0.174 dB | -0.074 dB | -0.001 dB | ±0.5 dB | trim | extracted |
+| LP passband gain, 200 Hz code, mismatch | 20 seeds at tt | -0.185 dB | 0.023 dB | 0.334 dB | ±0.5 dB | trim | extracted |
+| LP passband gain, 2 kHz code, mismatch | 20 seeds at tt | -0.222 dB | 0.009 dB | 0.328 dB | ±0.5 dB | trim | extracted |
+| LP passband gain, 20 kHz code, mismatch | 20 seeds at tt | -0.248 dB | -0.074 dB | 0.202 dB | ±0.5 dB | trim | extracted |
+| LP gain change with the input's common mode | input common mode 5 mV up or down, vtune held, tt | -0.017 dB | | 0.017 dB | none | trim | extracted |
+| Q, 200 Hz code | trimmed | 0.987 | 0.999 | 1.006 | 0.9 to 1.1 | trim | extracted |
+| Q, 2 kHz code | trimmed | 0.993 | 1.001 | 1.007 | 0.9 to 1.1 | trim | extracted |
+| Q, 20 kHz code | trimmed | 1.014 | 1.022 | 1.033 | 0.9 to 1.1 | trim | extracted |
+| Q, 200 Hz code, mismatch | 20 seeds at tt | 0.963 | 0.999 | 1.040 | 0.9 to 1.1 | trim | extracted |
+| Q, 2 kHz code, mismatch | 20 seeds at tt | 0.967 | 1.001 | 1.043 | 0.9 to 1.1 | trim | extracted |
+| Q, 20 kHz code, mismatch | 20 seeds at tt | 0.990 | 1.022 | 1.056 | 0.9 to 1.1 | trim | extracted |
+| Lowest f0 | 200 Hz code, vtune 60 mV below the input's common mode | 32.0 Hz | 47.2 Hz | 67.3 Hz | at most 200 Hz | range | extracted |
+| Highest f0 | 20 kHz code, vtune 60 mV above the input's common mode | 24.79 kHz | 29.03 kHz | 32.79 kHz | at least 20 kHz | range | extracted |
+| f0 rise at the top of vtune | 2 kHz code, against vtune at the input's common mode | 55.4 % | 56.9 % | 57.6 % | at least 15 % | tune | extracted |
+| f0 fall at the bottom of vtune | 2 kHz code, against vtune at the input's common mode | 65.7 % | 70.9 % | 74.4 % | at least 15 % | tune | extracted |
+| THD, LP output | 60 mVpp differential at 200 Hz, 2 kHz code, trimmed | -68.6 dB | -61.7 dB | -55.8 dB | at most -40 dB | thd | extracted |
+| LP gain in transient | same tone, from the ADC samples | -0.099 dB | 0.042 dB | 0.165 dB | ±0.5 dB | thd | extracted |
+| LP gain after power-up and each code step | tone at f0/10 of the 200 Hz, 2 kHz and 20 kHz codes, tt only | -0.021 dB | | 0.091 dB | ±0.5 dB | walk | extracted |
+| Common-mode phase margin, BP node | 200 Hz, 2 kHz and 20 kHz codes | 68.8 deg (20 kHz) | 71.1 deg (20 kHz) | 84.4 deg (200 Hz) | at least 45 deg | cmfb | extracted |
+| Common-mode phase margin, LP node | 200 Hz, 2 kHz and 20 kHz codes | 83.5 deg (20 kHz) | 84.2 deg (20 kHz) | 88.3 deg (200 Hz) | at least 45 deg | cmfb | extracted |
+| Common-mode phase margin of the drawn integrator alone | least of the three codes | 82.2 deg | 82.8 deg | 83.5 deg | at least 45 deg | core | extracted (whole cell) |
+| Start-up | supply ramp to both nodes within 10 mV of the input's common mode, 200 Hz code | 0.063 ms | 0.089 ms | 0.100 ms | at most 20 ms | startup | extracted |
+| Supply current | 20 kHz code, ADC load switching, tt only | | 2.10 uA | | at most 2.5 uA | supply | extracted |
+| Off-leg leakage | share of the 200 Hz code's branch current, every code low, 70 C | 0.50 % | 0.56 % | 0.64 % | at most 1 % | leak | extracted |
 | Dynamic range | 20 kHz code, THD-limited input over output noise from .noise | 54.4 dB | 55.4 dB | 57.0 dB | at least 50 dB (stretch) | dr | extracted, noise estimated |
-| Model f0 error, 200 Hz code | model against transistors, vtune = vcm | -1.27 % | -1.13 % | -0.98 % | ±3 % | model | model |
-| Model f0 error, 2 kHz code | as above | -0.74 % | -0.65 % | -0.59 % | ±3 % | model | model |
-| Model f0 error, 20 kHz code | as above | 0.80 % | 1.39 % | 2.05 % | ±3 % | model | model |
+| Model f0 error, 200 Hz code | model against transistors, vtune at the input's common mode | -1.59 % | -1.42 % | -1.26 % | ±3 % | model | model |
+| Model f0 error, 2 kHz code | as above | -1.04 % | -0.95 % | -0.90 % | ±3 % | model | model |
+| Model f0 error, 20 kHz code | as above | 0.91 % | 1.39 % | 1.83 % | ±3 % | model | model |
 
-The output noise in the dynamic range row is an estimate from ngspice's .noise analysis of the filter. ngspice has no periodic noise analysis and its devices are silent in transient, so noise folded by the ADC's sampling is not in that figure.
+The output noise in the dynamic range row is an estimate from ngspice's .noise analysis of the filter. ngspice has no periodic noise analysis and its devices are silent in transient, so noise folded by the ADC's sampling is not in that figure. The input average's poly resistors are silent in ngspice's .noise too. Their noise reaches each input at about 0.7 nV per root hertz against the 10 kOhm source's 12.9 nV, so the figure leaves out less than 0.01 dB.
+
+Over 100 further mismatch seeds at tt (seed 7), the LP gain has a sigma of 0.169, 0.173 and 0.134 dB at the 200 Hz, 2 kHz and 20 kHz codes, and no sample lies outside ±0.5 dB (trim bench, extracted core).
 
 ## Typical curves
 
@@ -95,11 +98,11 @@ The low-pass and band-pass responses at the three codes, each trimmed to its tar
 
 ![f0 against vtune](plots/f0_vtune.png)
 
-f0 against vtune at 0, 27 and 70 C. The lines are the model fitted at 27 C (make sweeps); the points are the transistor filter (tuning bench, tt, extracted core). The model carries temperature through Ut in every term of its law but holds I_B constant, and I_B rises with temperature, so its 0 C and 70 C lines are predictions from the 27 C fit and lie off the points by a few percent.
+f0 against vtune at 0, 27 and 70 C. The lines are the model fitted at 27 C (make sweeps); the points are the transistor filter (tuning bench, tt, extracted core). The model carries temperature through Ut in every term of its law but holds I_B constant, and I_B changes with temperature, so its 0 C and 70 C lines are predictions from the 27 C fit and lie off the points by a few percent.
 
 ![THD against amplitude](plots/thd_amplitude.png)
 
-THD of the low-pass output against the differential input amplitude, with a tone at a tenth of each code's target f0 (model, make sweeps). The model's tanh transfer overstates the distortion at small amplitude: at 60 mVpp and the 2 kHz code it reads -57.9 dB, where the transistor filter reads -69.4 dB (thd bench, tt). Use these curves for the trend with amplitude, and the transistor figure for the limit.
+THD of the low-pass output against the differential input amplitude, with a tone at a tenth of each code's target f0 (model, make sweeps). The model's tanh transfer overstates the distortion at small amplitude: at 60 mVpp and the 2 kHz code it reads -56.4 dB, where the transistor filter reads -61.7 dB (thd bench, tt). Use these curves for the trend with amplitude, and the transistor figure for the limit.
 
 ![Common-mode loop](plots/cmfb_loop_bp.png)
 
@@ -111,9 +114,9 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 **Codes.** Drive exactly one code pin high. With every code pin low the filter is unbiased and its nodes drift. With two pins high their bias legs add, so code0 with code1 gives about 1.07 times the 2 kHz code's current (legs of 1 and 14 units). You can change the code while the filter runs. The walk bench powers up at the 200 Hz code, changes to 2 kHz at 100 ms and to 20 kHz at 115 ms, and the low-pass gain of a tone at f0/10 of each code is within 0.08 dB of 0 dB after each change (tt).
 
-**Trim.** vtune trims f0 by moving vg. At vtune = vcm the codes sit at 294 Hz, 2.61 kHz and 20.8 kHz at tt and 27 C (tuning bench), so the trim for 200 Hz is about -21 mV and for 20 kHz about -3 mV. The span of ±40 mV covers the process, supply and temperature corners at every code; the f0_lowest and f0_highest rows show the ends.
+**Trim.** vtune trims f0 by moving vg. With vtune at the input's common mode the codes sit at 182 Hz, 2.23 kHz and 20.2 kHz at tt and 27 C (tuning bench), and they trim at +6.6 mV, -7.6 mV and -0.9 mV (trim bench, tt). The 2 kHz code sits above its target so that it trims where the degeneration device carries enough of the input for THD at 60 mVpp to stay below -55 dB at every corner. Over the corners the trims run from -20.6 mV (2 kHz code, ff_cold) to +49.6 mV (200 Hz code, ss_hot), and the span of ±60 mV covers them with 5 mV left for the driver's common mode.
 
-**Start-up.** From a supply ramp at the 200 Hz code, both nodes settle within 10 mV of vcm in 6.9 ms to 14.9 ms (startup bench). The bias needs no start-up circuit, because iref sets every current.
+**Start-up.** A power-on kick in the bias mirror starts every bias line at microamps as the supply ramps, and both nodes settle within 10 mV of the input's common mode in 0.06 ms to 0.10 ms at the 200 Hz code (startup bench). The kick fires on the supply ramp only. If you raise a code after the filter sat with every code low, the bias starts from the code's own current and settles within about 17 ms at ss, 0 C, 1.62 V. A supply step within the supply range fires part of the kick and moves I_B by up to 20 % for a few ms. iref must be valid when vdd ramps.
 
 **ADC load.** Each output buffer is a PMOS source follower biased at 100 nA. After each reset it recharges the ADC's 2 pF sampling capacitor in about 30 us of the 50 us track phase (thd bench, tt), so take the ADC sample at the end of each track phase, as the benches do.
 
@@ -121,9 +124,9 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 ## Model
 
-model/lulfilt_model.sv is a real-number, timed SystemVerilog model of the biquad that Icarus Verilog runs (iverilog -g2012). Each transconductor follows 1/Gm = a + b·exp(-(vtune - v_icm)/(n·Ut)), with a = A_T·T and b = B_T·T per code, n for all codes, v_icm the common mode of its own inputs, and a tanh large-signal transfer. The model bench (benches/model.tcl) fits these parameters at each corner from runs of one transconductor biased from lulfilt_bias and lulfilt_vgbias, measures each node's capacitance and common-mode offset, and compares the model's f0 with the transistor filter at vtune = vcm (rows model_f0_*, in the table above).
+model/lulfilt_model.sv is a real-number, timed SystemVerilog model of the biquad that Icarus Verilog runs (iverilog -g2012). Each transconductor follows 1/Gm = a + b·exp(-(vtune - v_icm)/(n·Ut)), with a = A_T·T and b = B_T·T per code, n for all codes, v_icm the common mode of its own inputs, and a tanh large-signal transfer. The model bench (benches/model.tcl) fits these parameters at each corner from runs of one transconductor biased from lulfilt_bias and lulfilt_vgbias, measures each node's capacitance and common-mode offset, and compares the model's f0 with the transistor filter with vtune at the input's common mode (rows model_f0_*, in the table above).
 
-Fitted at 0 C and run at 70 C, the model reads 5.8 to 8.2 % (6.9 % at tt) below the transistor filter (model bench, f0_err_70c_from_0c_worst_pct over the five corners), because the block runs' I_B rises by 2.8 to 9.2 % between 0 C and 70 C and the law holds it constant. Fit the model at the temperature that you simulate, as the model bench does.
+Fitted at 0 C and run at 70 C, the model reads up to 9.4 % (6.7 % at tt) below the transistor filter (model bench, f0_err_70c_from_0c_worst_pct over the five corners), because the block runs' I_B changes by -3.8 to +10.1 % between 0 C and 70 C and the law holds it constant. Fit the model at the temperature that you simulate, as the model bench does.
 
 ## Layout
 
@@ -140,4 +143,4 @@ The followers, the two halves of the degeneration device, the tails and the DDA'
 
 ## Rows not met
 
-One row of the specification is not met. The LP passband gain at the 200 Hz code under mismatch reaches +0.538 dB at tt sample 6 of 20 (limit ±0.5 dB, trim bench, extracted core), with two seeds outside. The gain follows the LP node's common-mode offset at about 0.17 dB per mV, and that offset spreads with a sigma of 1.8 mV from the load-to-tail current mismatch of each transconductor. Three attempts are recorded in the design notes, and the row stays on the pending list. The 2 kHz and 20 kHz rows under mismatch are met on the same 20 seeds.
+Every row of the specification is met on the extracted core at every corner and over the 20 fixed mismatch seeds. The whole filter is not drawn yet, so the macro's own row (LP gain on the drawn filter) stands open in signoff/pending. The bound of 0.25 dB on the LP gain's change with the input's common mode is held by the project's own check in `make test`, because signoff's goals read only the rows' figures.
