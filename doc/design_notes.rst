@@ -122,6 +122,9 @@ LP gain spread under mismatch, second round
 Feedthrough of the input through the DDA tail nodes
    With every cmrp on inp and every cmrn on inn, as the plan has it, the low-pass response stopped falling near -40 dB: -42.1, -38.1 and -35.9 dB at 30 times f0 at the three codes, against -57.2, -55.7 and -56.4 dB with a fixed reference (trim bench, tt, schematic). The model's f0 read 2.5 to 3.3 % below the transistors at every corner and missed model_f0_2k at ff_cold (-3.26 %). The cause is the tail node of each DDA pair. It follows the average of its two gates, so it moves with the input on the reference gate, and the sense gate's gate-source capacitance carries that into the output node as a capacitive path from the input. Splitting each pair's reference side into a finger on inp and a finger on inn removed the feedthrough but put THD at -35 to -42 dB, because two weak-inversion fingers average through the exponential and add n·Ut·ln cosh(vid/(2·n·Ut)) to every node's common mode, a ripple of 1.6 mV at twice the tone at 60 mVpp. lulfilt_average now averages the input pair in voltage with two 3.7 MOhm poly resistors and a 1 pF MIM, and every cmrp and cmrn takes that node. The response at 30 times f0 is back to -57.2, -55.7 and -56.5 dB, the model is within 1.5 % at tt, THD is at most -55.8 dB over the five corners, and the LP gain moves by 0.017 dB for 5 mV of input common mode (trim and thd benches, signoff sim, schematic, and the whole run of signoff/lulfilt.toml).
 
+Triode MOS stacks as the input average
+   The first voltage average used two stacks of nfet_01v8 (0.42 um by 20 um, gate on vdd) from inp and inn to icm, 30 devices and then 10 devices a side, so as to avoid the kit's slow high-value poly resistor. At ss_cold and ss_hot every gmin and source stepping failed and the operating point could not be found, which voided the trim and thd runs there (signoff sim of trim, thd and range at the five corners, schematic). The kit's res_xhigh_po_0p35 resistors with the 1 pF MIM converge at every corner and are what lulfilt_average carries. They lengthen the whole run of signoff/lulfilt.toml from about 4.5 to 6.5 minutes.
+
 Poly resistor silent in .noise
    A lone res_xhigh_po_0p35 of 3.7 MOhm read 1.9 nV per root hertz in ngspice's .noise, where its thermal noise is 247 nV per root hertz (ngspice run of the kit's model at tt). The two averaging resistors therefore make no noise in the dr bench. Their noise current reaches each input at about 0.7 nV per root hertz through the 10 kOhm source, against the source's own 12.9 nV, so the dynamic range figure leaves out less than 0.01 dB.
 
