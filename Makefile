@@ -12,13 +12,17 @@ all: test
 sim:
 	signoff sim signoff/lulfilt.toml walk --corner tt
 
-# drawn core into build/layout
+# every drawn cell, the macro's GDS and its LEF into build/layout, each block
+# in a Magic session of its own
+LAYOUT_SCRIPTS := lulfilt_integrator lulfilt_bias lulfilt_vgbias lulfilt_buffer lulfilt_average lulfilt
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/*.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lulfilt_integrator.tcl < /dev/null
+	rm -f build/layout/*.gds build/layout/*.lef
+	cd build/layout && for script in $(LAYOUT_SCRIPTS); do \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/$$script.tcl < /dev/null || exit 1; \
+	done
 
-# picture of the drawn core for the docs
+# picture of the macro for the docs
 picture: layout
 	klayout -zz -r layout/render_layout.py
 

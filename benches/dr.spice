@@ -11,6 +11,10 @@ vsign sign 0 dc {vcm} ac -0.5 sin({vcm} {-amplitude/4} 200 0 0 0)
 .control
 set num_threads=1
 
+* Write times at full precision, because the first steps after a clock edge
+* differ only in the eleventh digit and would print as one time.
+set numdgt=15
+
 * output noise of the 20 kHz code, integrated well past every alias of the 10 kS/s ADC
 noise v(lpp,lpn) vsigp dec 20 1 1meg
 setplot noise2

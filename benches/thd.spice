@@ -9,6 +9,10 @@ vsign sign 0 dc {vcm} ac -0.5 sin({vcm} 15m 200 0 0 180)
 
 .control
 set num_threads=1
+
+* Write times at full precision, because the first steps after a clock edge
+* differ only in the eleventh digit and would print as one time.
+set numdgt=15
 let low = -0.06
 let high = 0.06
 let middle = 0

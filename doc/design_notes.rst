@@ -120,13 +120,13 @@ LP gain spread under mismatch, second round
    No sample of the 300 lies outside +/-0.5 dB, against 27 of 300 for the second build's draw. The design target of at most 0.15 dB sigma at each code is missed at the 200 Hz and 2 kHz codes (0.169 and 0.173 dB). In this draw the LP node's offset explains 0.14 dB of the 200 Hz sigma (slope 0.117 dB per mV), and the residual of 0.095 dB is the followers', degeneration devices' and tails' own mismatch between gm1 and gm4. Q over the same draw lies between 0.952 and 1.084. Meeting 0.15 dB would need the offset below about 0.8 mV, which the plan's third lever (gain ahead of the loads) or PMOS units of twice the area with a second PMOS row would give. Neither was tried, because the rows are met with margin and both cost the common-mode margin that the averaged reference already spends.
 
 Feedthrough of the input through the DDA tail nodes
-   With every cmrp on inp and every cmrn on inn, as the plan has it, the low-pass response stopped falling near -40 dB: -42.1, -38.1 and -35.9 dB at 30 times f0 at the three codes, against -57.2, -55.7 and -56.4 dB with a fixed reference (trim bench, tt, schematic). The model's f0 read 2.5 to 3.3 % below the transistors at every corner and missed model_f0_2k at ff_cold (-3.26 %). The cause is the tail node of each DDA pair. It follows the average of its two gates, so it moves with the input on the reference gate, and the sense gate's gate-source capacitance carries that into the output node as a capacitive path from the input. Splitting each pair's reference side into a finger on inp and a finger on inn removed the feedthrough but put THD at -35 to -42 dB, because two weak-inversion fingers average through the exponential and add n·Ut·ln cosh(vid/(2·n·Ut)) to every node's common mode, a ripple of 1.6 mV at twice the tone at 60 mVpp. lulfilt_average now averages the input pair in voltage with two 3.7 MOhm poly resistors and a 1 pF MIM, and every cmrp and cmrn takes that node. The response at 30 times f0 is back to -57.2, -55.7 and -56.5 dB, the model is within 1.5 % at tt, THD is at most -55.8 dB over the five corners, and the LP gain moves by 0.017 dB for 5 mV of input common mode (trim and thd benches, signoff sim, schematic, and the whole run of signoff/lulfilt.toml).
+   With every cmrp on inp and every cmrn on inn, as the plan has it, the low-pass response stopped falling near -40 dB: -42.1, -38.1 and -35.9 dB at 30 times f0 at the three codes, against -57.2, -55.7 and -56.4 dB with a fixed reference (trim bench, tt, schematic). The model's f0 read 2.5 to 3.3 % below the transistors at every corner and missed model_f0_2k at ff_cold (-3.26 %). The cause is the tail node of each DDA pair. It follows the average of its two gates, so it moves with the input on the reference gate, and the sense gate's gate-source capacitance carries that into the output node as a capacitive path from the input. Splitting each pair's reference side into a finger on inp and a finger on inn removed the feedthrough but put THD at -35 to -42 dB, because two weak-inversion fingers average through the exponential and add n·Ut·ln cosh(vid/(2·n·Ut)) to every node's common mode, a ripple of 1.6 mV at twice the tone at 60 mVpp. lulfilt_average now averages the input pair in voltage with two 2.87 MOhm poly resistors and a 1 pF MIM, and every cmrp and cmrn takes that node. The response at 30 times f0 is back to -57.2, -55.7 and -56.5 dB, the model is within 1.5 % at tt, THD is at most -55.8 dB over the five corners, and the LP gain moves by 0.017 dB for 5 mV of input common mode (trim and thd benches, signoff sim, schematic, and the whole run of signoff/lulfilt.toml).
 
 Triode MOS stacks as the input average
    The first voltage average used two stacks of nfet_01v8 (0.42 um by 20 um, gate on vdd) from inp and inn to icm, 30 devices and then 10 devices a side, so as to avoid the kit's slow high-value poly resistor. At ss_cold and ss_hot every gmin and source stepping failed and the operating point could not be found, which voided the trim and thd runs there (signoff sim of trim, thd and range at the five corners, schematic). The kit's res_xhigh_po_0p35 resistors with the 1 pF MIM converge at every corner and are what lulfilt_average carries. They lengthen the whole run of signoff/lulfilt.toml from about 4.5 to 6.5 minutes.
 
 Poly resistor silent in .noise
-   A lone res_xhigh_po_0p35 of 3.7 MOhm read 1.9 nV per root hertz in ngspice's .noise, where its thermal noise is 247 nV per root hertz (ngspice run of the kit's model at tt). The two averaging resistors therefore make no noise in the dr bench. Their noise current reaches each input at about 0.7 nV per root hertz through the 10 kOhm source, against the source's own 12.9 nV, so the dynamic range figure leaves out less than 0.01 dB.
+   A lone res_xhigh_po_0p35 of 500 um (2.87 MOhm at tt) read 1.9 nV per root hertz in ngspice's .noise, where its thermal noise is 218 nV per root hertz (ngspice run of the kit's model at tt). The two averaging resistors therefore make no noise in the dr bench. Their noise current reaches each input at about 0.8 nV per root hertz through the 10 kOhm source, against the source's own 12.9 nV, so the dynamic range figure leaves out less than 0.01 dB.
 
 Off-leg leakage of the re-centred codes
    Re-centring the 200 Hz code lowers its branch current, and the leakage row is a share of it. Leg2 of 100 unit fingers put 3.1 pA of the 4.8 pA on pb at ss, 70 C (leak bench with its drain junction removed, 1.7 pA). Leg2 is now two 9 um long fingers, whose shared drain is a third of the unit fingers' junction. With nref = 25 the row reads at most 0.65 % (whole run, ss_cold at 70 C), against 0.69 % before at a 1.7 times larger branch current. A 5 um long leg2 carried twice its unit count, and a 4.3 um finger width fell into another model bin and carried a third of it, so the length was raised with the width held in the bin of the 7.9 um finger.
@@ -240,10 +240,42 @@ Unequal output wiring
    With the M1A and MLA drain stripes at the row ends, outn carried more wire than outp. Moving them inward balanced the outputs at 339.6 fF and 339.1 fF to vss (integrator extraction), at the cost of a longer sa bus (40 fF against 19 fF on sb). sa and sb are source nodes whose pole lies near 9 MHz, so the difference does not reach the filter.
 
 Wire loads of the drawn cells
-   The transconductor's estimated wire loads left its schematic when the core was drawn, because LVS refuses ideal elements. The extraction now carries them. In the integrator extraction outp and outn carry 339.6 fF and 339.1 fF (estimated 10 fF), sa 40.4 fF and sb 19.4 fF (5 fF), cmy 39.0 fF (10 fF), cmx 28.8 fF (5 fF), vg 31.8 fF and nb 58.2 fF. The wire loads of the top level (40 fF on each BP side, 30 fF on each LP side, 50 fF on vg and nb) stay in lulfilt, because the wiring between blocks is not drawn.
+   The transconductor's estimated wire loads left its schematic when the core was drawn, because LVS refuses ideal elements. The extraction now carries them. In the integrator extraction outp and outn carry 339.6 fF and 339.1 fF (estimated 10 fF), sa 40.4 fF and sb 19.4 fF (5 fF), cmy 39.0 fF (10 fF), cmx 28.8 fF (5 fF), vg 31.8 fF and nb 58.2 fF. The wire loads of the top level (40 fF on each BP side, 30 fF on each LP side, 50 fF on vg and nb) stayed in lulfilt until the whole filter was drawn (see Whole filter drawn below).
 
 Extra capacitance on every MIM unit
    Magic's extraction adds about 71 fF of metal4-over-metal3 capacitance to each MIM unit on top of the kit's capacitor model (a lone 28.5 um unit from the generator). The MIM's top plate lies between those layers at metal4's potential, so most of this is probably counted twice. It put about 0.29 pF more on each output, and with the wiring the whole filter run on the extracted core moved f0_highest from 21.76 kHz to 20.84 kHz at ss_hot and f0_lowest from 178.6 Hz to 168.9 Hz at ff_cold. The units were cut from 28.5 um to 27.75 um (6.57 pF to 6.25 pF a plate), which returns both node totals to 8 pF as extracted. The design is therefore sized to the pessimistic extraction, and silicon would sit a few percent higher in f0, well inside the vtune span. After the cut, f0_highest is 21.74 kHz at ss_hot (range bench, ss_hot, signoff sim of signoff/lulfilt.toml on the extracted core), and the BP node's common-mode margin at the 20 kHz code is 57.7 degrees at ff_cold (cmfb bench, ff_cold, same configuration), against 58.6 degrees on the schematic.
+
+Whole filter drawn
+------------------
+
+Wire loads of the top level
+   The estimated wire loads left lulfilt's schematic when the macro was drawn. The macro's extraction holds, per side, 541 fF and 545 fF on the BP node (380 fF and 392 fF of it to vss, 77 fF from side to side), 472 fF and 469 fF on the LP node, 211 fF on vg, 444 fF on nb and 220 fF on icm (trim bench, tt, cells.spice of the whole run of signoff/lulfilt.toml on the drawn macro). With only the core drawn, the extracted cells put 433 fF on each BP side and 356 fF on each LP side, to which the schematic added 40 fF and 30 fF. The top-level wiring, the buffers' drawn inputs and the LP make-up capacitors' own metal therefore add about 70 fF to each BP side and 85 fF to each LP side, about 1 % of either node. The BP and LP sides differ by less than 1 %.
+
+   Against the last whole run with only the core drawn, the whole run on the drawn macro moved these rows (worst value, with its corner): lp_gain_200 0.195 dB to 0.161 dB (ff_cold), lp_gain_2k 0.135 dB (ff_cold) to -0.133 dB (ss_cold), q_20k 1.033 to 1.039 (ff_hot), f0_lowest 67.3 Hz to 59.0 Hz (ff_hot), f0_highest 24.79 kHz at ss_hot to 23.92 kHz at ff_hot, switch_leakage 0.637 % to 0.294 % (ss_cold at 70 C), and model_f0_20k 1.83 % (ff_cold) to 2.20 % (ss_cold). The common-mode margins moved by less than 0.2 degrees (cmfb_pm_bp_20k 68.82 to 68.82 degrees at ff_cold), THD by 0.2 dB (-55.79 dB to -55.63 dB at ss_cold), and the supply current by less than 0.1 %. f0 at the extreme codes moved mostly with the bias currents (see the code currents below), and the leakage fell because the pb diode, now drawn as two fingers with a drain each, puts a second p+ drain on pb, whose leakage from its n-well offsets the legs' drain leakage. The mismatch rows read 0.329, 0.355 and 0.359 dB at worst (tt sample 6) against 0.334, 0.328 and 0.248 dB, because the 20 seeds now fall on the devices of the whole extraction in another order. A 100-seed draw on the drawn macro is recorded under the LP gain spread entries above.
+
+Implant of the averaging resistors lost in the macro's GDS
+   LVS of the first macro found two res_generic_po where the schematic has the two res_xhigh_po of lulfilt_average. Magic writes the xhigh-poly implant (GDS layer 79/20) of a resistor only in the first GDS that a session writes: in one session that had already written lulfilt_average.gds, lulfilt.gds and a second copy of lulfilt_average.gds came out without it (a two-cell test session). Each block script now runs in a Magic session of its own, and the macro's session sources the block scripts with drawonly set, so that lulfilt.gds is the only GDS it writes.
+
+Ground of the bias tail row through the substrate
+   LVS of the macro then reported a tail diode of lulfilt_bias that reached the rest of its net only through the substrate. The tail row's p-tap line and its metal1 meet the cell's right-hand ground stub and no other ground metal of the cell. In the cell alone both ground stubs carry the vss label, which hides the split. The macro now joins the left-hand ground stub to the ground track beside the cell over the cell's top, so both halves of the cell's ground reach vss in metal.
+
+Averaging resistors as chained segments
+   The first drawing of lulfilt_average chained each resistor as twenty 25 um segments in metal, interleaved with the other's, which put 38 inner nodes into the extraction. The spec check of signoff/lulfilt.toml on that macro took 1,305 s (8 cores), against 373 s in the last whole run with only the core drawn, and the walk bench at tt alone ran for more than 17 minutes. Each resistor is now one serpentine from the kit's generator, whose bends are poly, so it extracts as one 500.07 um device with no inner node. The two serpentines stand side by side in the same orientation instead of interleaved. A mismatch between them puts a fraction of the differential input into icm, which the common-mode loops reject.
+
+Run time of the walk bench
+   With the serpentines, the spec check of signoff/lulfilt.toml on the drawn macro took 632 s, against 373 s with only the core drawn. The walk bench at tt was its longest job at about 10 minutes, since one transient covers power-up and all three codes. Its 200 Hz segment waited 50 ms before its one-period window, about 30 of the filter's time constants at that code. The window now opens 15 ms after power-up and the code steps come at 65 ms and 80 ms, which cuts the transient from 118 ms to 83 ms. The three gains are unchanged to the fourth decimal (0.0912, 0.0147 and -0.0189 dB, walk bench, tt, signoff sim on the drawn macro, before and after).
+
+Equal times in the tone files
+   The thd bench at ff_cold gave no figure on the drawn macro: tone.tcl refused its tone file because three rows read 12.75102 ms. ngspice starts again with very short steps after each edge of the ADC clock, and wrdata printed times to ten digits. The thd, walk and dr decks now set numdgt to 15, and the thd bench at ff_cold reads -68.75 dB (signoff sim of the thd bench at ff_cold, signoff/lulfilt.toml on the drawn macro).
+
+Code currents of the drawn bias at the slow and fast corners
+   Magic extracts each 0.45 um unit finger of the reference, the buffer copy and leg1 as a device of its own, where the schematic writes them as rows of eight (nf = 8). The kit's corner shift of the threshold scales with the instance's total width, so the two forms agree at tt and part at the corners: the 200 Hz code's current read 0.536 nA from the layout against 0.590 nA from the schematic at ff_hot (leak bench), and the sign reverses at ss. Every row runs on the layout, so the benches see the drawn form. The schematic keeps the nf rows, which LVS matches to the drawn fingers.
+
+Area of the first floor plan
+   The first floor plan came to 565.9 um by 212.8 um (120,430 um2), over the 0.12 mm2 that the plan aims for. The gaps beside the bias column and on each side of the BP-to-LP integrator were set by the straps they carry rather than by a guess, which gave 562.2 um by 212.8 um (119,640 um2, signoff's lulfilt.area_um2).
+
+Planted netlist faults once the blocks are drawn
+   The planted faults narrow_replica and copied_leg each patched a block's netlist alone. Once every row simulates the drawn blocks, such a patch moves no figure. narrow_replica now narrows the replica fingers in the layout script and the netlist alike, so LVS still matches and the span rows fail as before. copied_leg stays a slip in the netlist alone, which no longer describes the drawn bias, and signoff/lulfilt_macro.toml holds it as a fault that LVS of lulfilt_bias must catch, beside mirror_finger, a finger of the nbq copy drawn on the nb line.
 
 Model
 -----
@@ -261,4 +293,4 @@ Prediction across temperature
    Fitted at 0 C and run at 70 C, the model's f0 reads 5.8 to 8.2 % below the transistor filter at 70 C (model bench, f0_err_70c_from_0c_worst_pct at ss_cold, ss_hot, ff_hot and ff_cold). The block runs' I_B rises 2.8 to 9.2 % between 0 C and 70 C at the same corners (ib_rise_0c_to_70c_*_pct), which a fit at one temperature holds constant. The model bench fits at each corner's own temperature, which keeps the model_f0 rows within 2.1 %, and the datasheet states the cross-temperature error.
 
 Planted faults and the model
-   The planted circuit fault copied_leg (tests/faults/copied_leg.patch) makes the 20 kHz leg of the bias mirror a copy of the 2 kHz leg. Applied to a copy of the project, the range bench reads f0_highest of 2838 Hz at ss_hot, and the model bench at tt reads I_B of the 20 kHz code as 8.03 nA (71.7 nA unpatched) and the model's f0 of that code as 2595 Hz (21071 Hz unpatched), still within 0.5 % of the transistor filter, because the model's block runs see the same mirror (`signoff sim` of the range bench at ss_hot and of the model bench at tt on the patched copy). The other planted circuit fault, narrow_replica, reads vg_span_up of 3.6 % at tt (tune bench, same kind of run).
+   The planted circuit fault copied_leg (tests/faults/copied_leg.patch) makes the 20 kHz leg of the bias mirror a copy of the 2 kHz leg. Applied to a copy of the project while the bias was still simulated from its schematic, the range bench reads f0_highest of 2838 Hz at ss_hot, and the model bench at tt reads I_B of the 20 kHz code as 8.03 nA (71.7 nA unpatched) and the model's f0 of that code as 2595 Hz (21071 Hz unpatched), still within 0.5 % of the transistor filter, because the model's block runs see the same mirror (`signoff sim` of the range bench at ss_hot and of the model bench at tt on the patched copy). The other planted circuit fault, narrow_replica, reads vg_span_up of 3.6 % at tt (tune bench, same kind of run).

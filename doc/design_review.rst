@@ -200,7 +200,7 @@ The plan was reviewed before any design work by reading the requirements, the pl
    * - F1
      - Two weak-inversion reference fingers on inp and inn average through the exponential, so every node's common mode carries a ripple at twice the tone and THD falls to -35 to -42 dB at 60 mVpp.
      - serious
-     - lulfilt_average averages the input pair in voltage through two 3.7 MOhm poly resistors with a 1 pF MIM on the average, and every cmrp and cmrn takes that node.
+     - lulfilt_average averages the input pair in voltage through two 2.87 MOhm poly resistors with a 1 pF MIM on the average, and every cmrp and cmrn takes that node.
      - row thd at every corner (-55.8 dB worst, whole run)
    * - F2
      - The same ripple moves the LP gain and f0 with the signal level.

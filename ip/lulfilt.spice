@@ -30,12 +30,4 @@ xcln lp_n vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ as XCLP
 xbuflp lp_p lp_n lpp lpn pbuf vdd vss lulfilt_buffer
 xbufbp bp_p bp_n bpp bpn pbuf vdd vss lulfilt_buffer
 
-* estimated wire loads
-cwbpp bp_p vss 40f
-cwbpn bp_n vss 40f
-cwlpp lp_p vss 30f
-cwlpn lp_n vss 30f
-cwvg vg vss 50f
-cwnb nb vss 50f
-
 .ends lulfilt

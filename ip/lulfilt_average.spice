@@ -6,7 +6,8 @@
 * reference, so it must carry no trace of the differential input: a pair of
 * reference gates on inp and inn would average it through the exponential and
 * put its square into every node's common mode.
-xavgp inp icm vss sky130_fd_pr__res_xhigh_po_0p35 l=500 $ 3.7 MOhm, so the pair loads the 10 kOhm source by 0.02 to 0.03 dB of LP gain
+* Each resistor is drawn as one serpentine, which extracts as one device.
+xavgp inp icm vss sky130_fd_pr__res_xhigh_po_0p35 l=500 $ 2.87 MOhm at tt, so the pair loads the 10 kOhm source by 0.02 to 0.03 dB of LP gain
 xavgn inn icm vss sky130_fd_pr__res_xhigh_po_0p35 l=500 $ as XAVGP
 
 * Hold icm against the DDA gates' kick from cmy

@@ -2,8 +2,8 @@
 
 .subckt lulfilt_vgbias vtune vg nb pb vdd vss
 
-* The replica devices are split into the same fingers as the drawn transconductor,
-* so that they fall in the same model bins as M1, M2 and the tails.
+* Each replica device is split into the fingers of its transconductor counterpart, so that
+* it falls in the same model bin. The drawn cell carries its own wiring capacitance.
 
 * replica follower
 xmr1 vdd vtune sr vss sky130_fd_pr__nfet_01v8_lvt w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of M1's two fingers, so sr sits where the transconductors' sources sit
@@ -21,11 +21,6 @@ xmtr2 sr nb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.
 xmtr3 sr nb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ I_T = I_B/2, so r = 2
 
 * replica current I_T
-xmit vg pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half of pb's unit
-
-* estimated wire loads
-cwsr sr vss 5f
-cwsm smr vss 3f
-cwvg vg vss 20f
+xmit vg pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of pb's unit
 
 .ends lulfilt_vgbias

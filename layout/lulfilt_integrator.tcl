@@ -71,224 +71,11 @@ set gaps {start,ring 0 ring,ring 1.6 ring,zone 1.2 zone,zone 1.0 zone,ring 1.2
     zone,row 1.0 row,zone 1.0 zone,tap 1.0 tap,zone 1.0 tap,row 1.0}
 
 set ringx 58.0
-set slotgap 0.6
 
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
+# Run the port buses to the cell's sides, where the top cell reaches them
+set reach 58.3
 
-proc um {value} {
-    return "[grid $value]um"
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Straight wire with square ends
-proc wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Via of the kit's least size, centred on a point
-proc via {kind x y} {
-    set half [expr {[dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind] / 2.0}]
-    rect space [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    sky130::${kind}_draw
-}
-
-proc pin {name layer x y index} {
-    global pins
-    dict set pins $name [list $layer $x $y]
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name center $layer
-    port make $index
-}
-
-# Place a cell by its upper left corner or another anchor, return its box in um
-proc place {cell name x y {anchor ul}} {
-    box position 0 0
-    getcell $cell child {*}$anchor parent [um $x] [um $y]
-    identify $name
-    set result {}
-    foreach value [box values] {
-        lappend result [expr {$value * 0.005}]
-    }
-    return $result
-}
-
-proc draw_ota {} {
-    global rows plan straps ports pinzones gaps ringx slotgap busy ringy pins
-
-    puts "drawing lulfilt_ota"
-    cellname create lulfilt_ota
-    load lulfilt_ota
-    set busy [dict create]
-    set busx [dict create]
-    set ringy [dict create]
-    set taps {}
-    set stubs {}
-    set dummies {}
-
-    # Walk the plan and place the rows
-    set y 0.0
-    set last start
-    foreach {kind item} $plan {
-        if {$kind eq "zone"} {
-            lassign $item zone nets
-            foreach net $nets {
-                set y [expr {$y - [dict get $gaps $last,zone]}]
-                dict set busy $zone $net [grid $y]
-                set last zone
-            }
-            continue
-        }
-        set y [expr {$y - [dict get $gaps $last,$kind]}]
-        set last $kind
-        if {$kind eq "ring"} {
-            dict set ringy $item [grid $y]
-        } elseif {$kind eq "tap"} {
-            lappend taps [grid $y]
-        } else {
-            lassign $item row sdzone gatezone
-            lassign [dict get $rows $row] type w l gate supply slots
-            puts "  row $row: [llength $slots] devices, W $w um, L $l um"
-            set sides [expr {$gate eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
-            set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-                w $w l $l nf 1 m 1 guard 0 {*}$sides]
-            load lulfilt_ota
-
-            # The diffusion reaches 0.29 um past the gate, and the contact
-            # stripes sit 0.145 um out from it.
-            set pitch [expr {$l + 0.58 + $slotgap}]
-            set stripe [expr {$l / 2.0 + 0.145}]
-            set count [llength $slots]
-            for {set index 0} {$index < $count} {incr index} {
-                lassign [lindex $slots $index] name west gatenet east
-                set xc [expr {($index - ($count - 1) / 2.0) * $pitch}]
-                if {$name eq "dummy"} {
-                    set name dummy_${row}_$index
-                }
-                lassign [place $cell $name [expr {$xc - $l / 2.0 - 0.29}] $y] x1 y1 x2 y2
-                set xc [expr {($x1 + $x2) / 2.0}]
-                set yc [expr {($y1 + $y2) / 2.0}]
-                if {[string match dummy* $name]} {
-                    lappend dummies [list $x1 $y1 $x2 $y2 $yc]
-                    continue
-                }
-
-                # The gate contact is centred 0.165 um in from the poly edge
-                set gatey [expr {$gate eq "top" ? $y2 - 0.165 : $y1 + 0.165}]
-                lappend stubs [list [expr {$xc - $stripe}] $yc $sdzone $west]
-                lappend stubs [list [expr {$xc + $stripe}] $yc $sdzone $east]
-                lappend stubs [list $xc $gatey $gatezone $gatenet]
-            }
-            set y $y1
-        }
-    }
-
-    # Drop the metal1 stubs onto their buses
-    puts "  wiring [llength $stubs] terminals"
-    foreach stub $stubs {
-        lassign $stub x start zone net
-        set y [dict get $busy $zone $net]
-        wire m1 0.26 $x $start $x $y
-        via via1 $x $y
-        dict lappend busx $zone,$net $x
-    }
-
-    # Join each net's buses with its metal3 strap
-    foreach {net x} $straps {
-        set ys {}
-        dict for {zone nets} $busy {
-            if {[dict exists $nets $net]} {
-                lappend ys [dict get $nets $net]
-                via via2 $x [dict get $nets $net]
-                dict lappend busx $zone,$net $x
-            }
-        }
-        wire m3 0.4 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
-    }
-
-    # Run the supply buses out to the rings
-    foreach {zone net} {psd vdd tsd vss dtsd vss} {
-        foreach x [list -$ringx $ringx] {
-            via via1 $x [dict get $busy $zone $net]
-            dict lappend busx $zone,$net $x
-        }
-    }
-
-    # Draw the metal2 buses
-    dict for {zone nets} $busy {
-        dict for {net y} $nets {
-            set xs [dict get $busx $zone,$net]
-            wire m2 0.4 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
-        }
-    }
-
-    # Draw the n-well with its n-tap ring, and the p-tap ring
-    set ntop [dict get $ringy ntop]
-    set nbottom [dict get $ringy nbottom]
-    set ptop [dict get $ringy ptop]
-    set pbottom [dict get $ringy pbottom]
-    rect space -$ringx $nbottom $ringx $ntop
-    sky130::nwell_draw
-    rect space -$ringx $pbottom $ringx $ptop
-    sky130::subconn_guard_draw
-
-    # Cover the rings with metal1
-    set inner [expr {$ringx - 0.3}]
-    set outer [expr {$ringx + 0.145}]
-    foreach {top bottom} [list $ntop $nbottom $ptop $pbottom] {
-        foreach y [list $top $bottom] {
-            rect space -$inner [expr {$y - 0.085}] $inner [expr {$y + 0.085}]
-            sky130::mcon_draw
-            rect m1 -$outer [expr {$y - 0.145}] $outer [expr {$y + 0.145}]
-        }
-        foreach x [list -$ringx $ringx] {
-            rect space [expr {$x - 0.085}] [expr {$bottom + 0.3}] [expr {$x + 0.085}] [expr {$top - 0.3}]
-            sky130::mcon_draw
-            rect m1 [expr {$x - 0.145}] $bottom [expr {$x + 0.145}] $top
-        }
-    }
-
-    # Magic's LU.2 wants every n-diffusion within 15 um of a p-tap, which the
-    # tall tail and M2 rows miss, so tap stripes on local interconnect cross
-    # the channels between the rows and join the ring.
-    foreach y $taps {
-        rect space [expr {-$ringx + 0.4}] [expr {$y - 0.085}] [expr {$ringx - 0.4}] [expr {$y + 0.085}]
-        sky130::subconn_draw
-        rect li -$ringx [expr {$y - 0.085}] $ringx [expr {$y + 0.085}]
-        rect psd -$ringx [expr {$y - 0.085}] $ringx [expr {$y + 0.085}]
-    }
-
-    # Short each dummy under a metal1 plate and tie it to its ring
-    foreach dummy $dummies {
-        lassign $dummy x1 y1 x2 y2 yc
-        rect m1 $x1 $y1 $x2 $y2
-        set edge [expr {$x1 < 0 ? $x1 : $x2}]
-        set ring [expr {$x1 < 0 ? -$ringx : $ringx}]
-        wire m1 1.0 $edge $yc $ring $yc
-    }
-
-    # Label the ports
-    set pins [dict create]
-    set index 0
-    foreach name $ports {
-        incr index
-        set zone [dict get $pinzones $name]
-        if {[dict exists $ringy $zone]} {
-            pin $name m1 0 [dict get $ringy $zone] $index
-        } else {
-            set x [tcl::mathfunc::min {*}[dict get $busx $zone,$name]]
-            pin $name m2 $x [dict get $busy $zone $name] $index
-        }
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc draw_integrator {} {
     global busy ringy pins ports
@@ -372,24 +159,15 @@ proc draw_integrator {} {
     set index 0
     foreach name $ports {
         incr index
-        lassign [dict get $pins $name] layer x y
-        pin $name $layer $x $y $index
+        lassign [dict get $pins lulfilt_ota $name] layer x y
+        pin lulfilt_integrator $name $layer $x $y $index
     }
 }
 
 units internal
 snap internal
-draw_ota
+draw_rows lulfilt_ota [dict create rows $rows plan $plan gaps $gaps straps $straps \
+    supplies {psd vdd tsd vss dtsd vss} ports $ports pinzones $pinzones ringx $ringx reach $reach]
 draw_integrator
-
-# Write both cells
-foreach cell {lulfilt_ota lulfilt_integrator} {
-    load $cell
-    select top cell
-    set box [box values]
-    puts [format "%s: %.2f um by %.2f um, writing %s.gds" $cell \
-        [expr {([lindex $box 2] - [lindex $box 0]) * 0.005}] \
-        [expr {([lindex $box 3] - [lindex $box 1]) * 0.005}] $cell]
-    gds write $cell.gds
-}
-quit -noprompt
+write_cell lulfilt_ota
+write_cell lulfilt_integrator

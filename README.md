@@ -1,6 +1,6 @@
 # lulfilt
 
-lulfilt is an always-on, programmable gm-C low-pass and band-pass biquad for SKY130, built from transistors. It sits between a battery current-sense amplifier and a 10 kS/s telemetry ADC in a power-management chip. Four identical weak-inversion Kaiser transconductors form a Tow-Thomas two-integrator loop with MIM integrating capacitors. A decade bias mirror sets f0 near 200 Hz, 2 kHz or 20 kHz, and one pin (vtune) trims f0 by tens of percent through the gate voltage of each transconductor's triode degeneration device. Q is 1, set by the bias of the damping transconductor alone. Every common-mode loop takes the input pair's own average as its reference, so the nodes follow the driver's common mode and the low-pass gain does not. The filter draws 2.10 uA from vdd at its highest code (supply bench, tt, signoff/lulfilt.toml with the core extracted).
+lulfilt is an always-on, programmable gm-C low-pass and band-pass biquad for SKY130, built from transistors. It sits between a battery current-sense amplifier and a 10 kS/s telemetry ADC in a power-management chip. Four identical weak-inversion Kaiser transconductors form a Tow-Thomas two-integrator loop with MIM integrating capacitors. A decade bias mirror sets f0 near 200 Hz, 2 kHz or 20 kHz, and one pin (vtune) trims f0 by tens of percent through the gate voltage of each transconductor's triode degeneration device. Q is 1, set by the bias of the damping transconductor alone. Every common-mode loop takes the input pair's own average as its reference, so the nodes follow the driver's common mode and the low-pass gain does not. The filter draws 2.10 uA from vdd at its highest code (supply bench, tt, signoff/lulfilt.toml on the drawn macro).
 
 The [datasheet](doc/datasheet.md) gives the electrical characteristics over corners and mismatch, the typical curves, application information and the SystemVerilog model.
 
@@ -29,7 +29,7 @@ The transconductor follows A. Yúfera and A. Rueda, "Programmable Low-Voltage Co
 
 ## Results
 
-The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), spliced in unchanged by `make results` after the last whole run of `make test`. The first is the filter (signoff/lulfilt.toml), the second the drawn core alone (signoff/lulfilt_integrator.toml). The third configuration, the whole filter drawn as one macro (signoff/lulfilt_macro.toml), has no layout yet, and its one row stands in signoff/pending. Each row's bench is the part of its figure before the dot in the locked limits (for example trim.gain_200_db comes from the trim bench), and the Where column gives the corner, or the mismatch sample at tt, that set the worst value. The Status column says whether the figure comes from the schematic or from the extracted layout.
+The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), spliced in unchanged by `make results` after the last whole run of `make test`. The first is the filter (signoff/lulfilt.toml), simulated on the extraction of the whole drawn macro, the second the drawn core alone (signoff/lulfilt_integrator.toml), and the third the macro alone (signoff/lulfilt_macro.toml). Each row's bench is the part of its figure before the dot in the locked limits (for example trim.gain_200_db comes from the trim bench), and the Where column gives the corner, or the mismatch sample at tt, that set the worst value. The Status column says whether the figure comes from the schematic or from the extracted layout.
 
 <!-- results begin -->
 
@@ -102,20 +102,40 @@ Rows that are missed, and parts that are not built yet, are listed in `signoff/p
 
 The code pins are meant to be one-hot. With every code pin low the filter is unbiased, and a transconductor tail still carries tens of pA at 70 C. With two pins high their bias legs add, so code0 and code1 together give about 1.07 times the 2 kHz code's current (legs of 1 and 14 units). The bias mirror is kicked on by the supply ramp. A code raised after the filter sat with every code low gets no kick and settles within about 17 ms at ss, 0 C, 1.62 V (Design review, finding K3).
 
-The gain of each transconductor follows the common mode of its own inputs. Because every node follows the input's common mode, the low-pass gain moves by at most 0.017 dB when the input's common mode moves 5 mV either way with vtune held (trim bench, tt, every code). f0 follows vtune less the input's common mode instead, by -1.35 % per mV of input common mode at the 2 kHz code (tune bench, tt, vtune at the input's common mode), so drive vtune from the same level that sets your driver's common mode. The span of vtune covers the corners with the driver's common mode up to 5 mV off that level: f0 at the 200 Hz code reaches 70.5 Hz at ff_cold and the 20 kHz code 24.4 kHz at ss_hot with the driver 5 mV off in the worse direction (range bench).
+The gain of each transconductor follows the common mode of its own inputs. Because every node follows the input's common mode, the low-pass gain moves by at most 0.017 dB when the input's common mode moves 5 mV either way with vtune held (trim bench, tt, every code). f0 follows vtune less the input's common mode instead, by -1.35 % per mV of input common mode at the 2 kHz code (tune bench, tt, vtune at the input's common mode), so drive vtune from the same level that sets your driver's common mode. The span of vtune covers the corners with the driver's common mode up to 5 mV off that level: f0 at the 200 Hz code reaches 66.4 Hz and the 20 kHz code 23.5 kHz at ff_hot with the driver 5 mV off in the worse direction (range bench on the drawn macro, `signoff sim signoff/lulfilt.toml range --corner ff_hot,ss_hot,ff_cold --at incm=0.005,-0.005`).
 
-## Drawn core
+## Macro
 
-The core is lulfilt_integrator: one transconductor (lulfilt_ota, drawn as a cell of its own and placed inside) with its common-mode feedback and its pair of integrating capacitors. layout/lulfilt_integrator.tcl draws both cells in Magic from the kit's device generators, one generator finger per schematic device, and writes their GDS into build/layout. The same drawn transconductor serves gm1 and gm2 in the filter, so all four transconductors and both integrators are simulated from the extraction (capacitance only) in every row of the filter.
+The whole filter is drawn as one macro, lulfilt, 562.2 um by 212.8 um (119,640 um2, signoff's lulfilt.area_um2 from signoff/lulfilt_macro.toml). The four transconductors share one row: the damping transconductor gm2 and the input transconductor gm1 as bare lulfilt_ota cells, then the two integrators, each a lulfilt_ota with its MIM pair above it. Because all four are the same drawn cell at the same height, every bus of one kind lies at the same height in all of them, and the buses that carry one net (the BP node's outputs and sense inputs, icm, vg and nb) are joined straight across the gaps. The decade bias stands in a column at the left edge, the Vg bias sits above gm2, and the input average and both buffers sit above gm1, the buffers flush with the top edge. The LP make-up capacitors stand beside the LP integrator at the right edge. The bias lines (nb, pb, pbuf) and the LP node's feed to its buffer run in a band between the row and the blocks above it, with nb furthest from the LP lines.
 
-![Layout of lulfilt_integrator](doc/layout.png)
+![Layout of the lulfilt macro](doc/layout.png)
+
+`make layout` draws every cell with Magic from the kit's device generators and writes build/layout/CELL.gds for each drawn cell and build/layout/lulfilt.lef for the macro. Each block has its own script in layout/ (lulfilt_integrator.tcl draws lulfilt_ota and lulfilt_integrator), layout/draw.tcl holds the drawing procedures that they share, and layout/lulfilt.tcl places the blocks and draws the wiring between them with explicit straps. Neither the GDS nor the LEF is committed. signoff/lulfilt_macro.toml runs DRC (Magic and KLayout), LVS and extraction on every drawn cell and checks the LEF against the macro's layout.
 
 | Cell | Size | Area (signoff) |
 |---|---|---|
 | lulfilt_ota | 117.0 um by 141.5 um | 16,560 um2 |
 | lulfilt_integrator | 129.6 um by 211.8 um | 27,462 um2 |
+| lulfilt_bias | 38.3 um by 170.2 um | 6,520 um2 |
+| lulfilt_vgbias | 113.2 um by 49.8 um | 5,639 um2 |
+| lulfilt_buffer | 27.2 um by 23.7 um | 645 um2 |
+| lulfilt_average | 37.5 um by 55.0 um | 2,061 um2 |
+| lulfilt | 562.2 um by 212.8 um | 119,640 um2 |
 
-The transconductor is placed in six rows inside a p-tap ring on vss, with the PMOS row in its own n-well and n-tap ring on vdd:
+Every pin is at the macro's edge. Positions are the centre of the pin in um from the macro's lower left corner.
+
+| Pin | Edge | Layer | Position |
+|---|---|---|---|
+| iref | left | metal2 | y = 4.0 |
+| code2, code1, code0 | left | metal2 | y = 131.5, 134.5, 137.5 |
+| vss | left | metal2, 1 um | y = 160.0 |
+| vdd | left | metal2, 1 um | y = 165.7 |
+| vtune | top | metal3 | x = 140.6 |
+| bpp, bpn | top | metal3 | x = 214.7, 228.7 |
+| lpp, lpn | top | metal3 | x = 243.5, 257.5 |
+| inp, inn | top | metal3 | x = 274.1, 275.3 |
+
+Every matched device is written in its schematic finger by finger as it is drawn, and each block keeps its dummies and its own taps. The transconductor is placed in six rows inside a p-tap ring on vss, with the PMOS row in its own n-well and n-tap ring on vdd:
 
 | Row | Order, with a dummy at each end |
 |---|---|
@@ -126,9 +146,11 @@ The transconductor is placed in six rows inside a p-tap ring on vss, with the PM
 | DDA tails, 24/10 | MDT1A MDT2A MDT2B MDT1B MDT1C MDT2C |
 | DDA pairs, 6/10 | MD1A MD3A MD2A MD2B MD4B MD4A MD3B MD1B |
 
-The followers, the two halves of the degeneration device and the tails are common-centroid. The loads of each output sit symmetric about the centre, with the three cmy diode units beside the centre (their centroid is a sixth of a slot off it, since three units in ten slots cannot share it exactly). In the DDA row the sense fingers (MD1, MD3) sit outside the reference fingers (MD2 on cmrp, MD4 on cmrn), and the two pairs' reference fingers sit on opposite sides of the centre, so a linear gradient cancels in the sum that sets the output common mode. Every dummy has its own diffusion with all its terminals on its ring's supply. The eight 27.75 um MIM units form a checkerboard of the outp and outn plates in two rows above the transconductor, with the output buses in the channel between the rows. Every port is labelled on metal in the top cell of both cells. The planted layout fault (tests/faults/swapped_output.patch) lands one follower finger's drain on the wrong output, and LVS reports it.
+The followers, the two halves of the degeneration device and the tails are common-centroid. The loads of each output sit symmetric about the centre, with the three cmy diode units beside the centre (their centroid is a sixth of a slot off it, since three units in ten slots cannot share it exactly). In the DDA row the sense fingers (MD1, MD3) sit outside the reference fingers (MD2 on cmrp, MD4 on cmrn), and the two pairs' reference fingers sit on opposite sides of the centre, so a linear gradient cancels in the sum that sets the output common mode. The eight 27.75 um MIM units of an integrator form a checkerboard of the outp and outn plates in two rows above the transconductor.
 
-The filter's rows are marked "on the schematic" in the first table because the bias mirror, the Vg bias, the input average, the buffers and the wiring between blocks are still schematics. The run's notes and each bench's cells.spice show the transconductors and integrators as "extracted by Magic".
+In the bias the pb diode and its nb and nbq copies share one row (PB1 PNB1 PNBQ1 PNBQ2 PNB2 PB2) and the nb and nbq diodes another (NB1 NBQ1 NBQ2 NB2 NB3 NBQ3 NBQ4 NB4), both common-centroid with dummies. The Vg bias draws its replica follower, replica M2 and replica tail in the same finger widths and orientation as M1, M2 and the tails of the core. Each buffer interdigitates the ten fingers of its two current sources, and the two averaging resistors are interleaved segment by segment.
+
+Three planted layout and netlist faults guard the drawing: swapped_output lands one follower finger's drain on the wrong output of the transconductor, mirror_finger puts a finger of the nbq copy on the nb line of the bias, and copied_leg changes the bias netlist's 20 kHz leg without the drawing. LVS reports each of them.
 
 ## Getting started
 
@@ -136,15 +158,15 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, netgen, KLa
 
 ```
 make sim     # the walk bench at tt: power-up, then each code with a tone at f0/10
-make test    # exactly what CI runs: the drawn core, signoff run on every configuration, the pending list, the script tests
+make test    # exactly what CI runs: the drawn macro, signoff run on every configuration, the pending list, the script tests
 ```
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| make layout | draws lulfilt_ota and lulfilt_integrator with Magic into build/layout (GDS, never committed) |
-| make picture | renders the drawn integrator to doc/layout.png with KLayout |
+| make layout | draws every cell with Magic into build/layout, with the macro's LEF (GDS and LEF are never committed) |
+| make picture | renders the macro to doc/layout.png with KLayout |
 | make results | splices signoff's tables of the last whole run into this README |
 | make crossings | runs trim, cmfb, startup, leak, tune and range at the four corner crossings of doc/crossings.rst; `tclsh scripts/crossings_tables.tcl doc/crossings.rst build/crossings` then writes that document's results |
 | make sweeps | fits the model at tt and runs it over code, vtune, temperature and amplitude into doc/sweeps (outside CI) |
@@ -158,9 +180,9 @@ Other targets:
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block, with the reason for each device size beside it |
 | model/ | the real-number SystemVerilog model of the biquad and its self-checking testbench |
-| layout/ | the Magic Tcl script that draws the core from the kit's device generators, and the script that renders its picture |
+| layout/ | one Magic Tcl script a block, the macro's script, the drawing procedures they share, and the script that renders the macro's picture |
 | benches/ | ngspice decks, the shared fixture and ADC load model, and the Tcl scripts that turn sampled waveforms into figures |
-| signoff/ | the locked limits, the three configurations (the filter, kind models; the drawn core, kind analog; the macro, kind analog, not drawn yet), and the pending list |
+| signoff/ | the locked limits, the three configurations (the filter, kind models; the drawn core, kind analog; the macro, kind analog), and the pending list |
 | crossings/ | a configuration that adds the four corner crossings to the filter's, for runs outside CI |
 | datasheet/ | a configuration that adds the f0 tuning bench for the datasheet's curves, for runs outside CI |
 | doc/ | the datasheet, the design review table, the design notes, the corner crossings, the model sweeps and the plots |

@@ -42,7 +42,7 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V | supply and ground |
-| inp, inn | input | common mode 0.55 V nominal; 60 mVpp differential is the THD test level | differential input, specified with 10 kOhm of source resistance on each side; its common mode is the filter's common-mode reference, and the averaging resistors load it with 7.4 MOhm differentially |
+| inp, inn | input | common mode 0.55 V nominal; 60 mVpp differential is the THD test level | differential input, specified with 10 kOhm of source resistance on each side; its common mode is the filter's common-mode reference, and the averaging resistors load it with 5.74 MOhm differentially |
 | iref | input | 10 nA into the pin | reference current into an NMOS diode to vss |
 | code0, code1, code2 | input | 0 V or vdd, one-hot | code0 selects 200 Hz, code1 2 kHz, code2 20 kHz |
 | vtune | input | input common mode - 60 mV to + 60 mV | f0 trim; vtune above the input's common mode raises f0 |
@@ -112,7 +112,7 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 **Input common mode.** Each transconductor's Gm follows the common mode of its own inputs. The filter's nodes follow the input's common mode, so the low-pass gain and Q do not: moving the input's common mode 5 mV either way with vtune held changes the low-pass gain by at most 0.017 dB (trim bench, tt, every code). f0 follows vtune less the input's common mode, by -1.35 % per mV at the 2 kHz code (tune bench, tt, vtune at the input's common mode). Drive vtune from the same level that sets your current-sense amplifier's common mode. A trim made with the amplifier connected absorbs its static offset. The span of vtune covers the corners with the amplifier's common mode up to 5 mV off vtune's reference: with 5 mV in the worse direction the 200 Hz code still reaches 70.5 Hz at ff_cold and the 20 kHz code 24.4 kHz at ss_hot (range bench).
 
-**Codes.** Drive exactly one code pin high. With every code pin low the filter is unbiased and its nodes drift. With two pins high their bias legs add, so code0 with code1 gives about 1.07 times the 2 kHz code's current (legs of 1 and 14 units). You can change the code while the filter runs. The walk bench powers up at the 200 Hz code, changes to 2 kHz at 100 ms and to 20 kHz at 115 ms, and the low-pass gain of a tone at f0/10 of each code is within 0.08 dB of 0 dB after each change (tt).
+**Codes.** Drive exactly one code pin high. With every code pin low the filter is unbiased and its nodes drift. With two pins high their bias legs add, so code0 with code1 gives about 1.07 times the 2 kHz code's current (legs of 1 and 14 units). You can change the code while the filter runs. The walk bench powers up at the 200 Hz code, changes to 2 kHz at 65 ms and to 20 kHz at 80 ms, and the low-pass gain of a tone at f0/10 of each code is within 0.1 dB of 0 dB after each change (0.091 dB at the 200 Hz code, walk bench, tt, on the drawn macro).
 
 **Trim.** vtune trims f0 by moving vg. With vtune at the input's common mode the codes sit at 182 Hz, 2.23 kHz and 20.2 kHz at tt and 27 C (tuning bench), and they trim at +6.6 mV, -7.6 mV and -0.9 mV (trim bench, tt). The 2 kHz code sits above its target so that it trims where the degeneration device carries enough of the input for THD at 60 mVpp to stay below -55 dB at every corner. Over the corners the trims run from -20.6 mV (2 kHz code, ff_cold) to +49.6 mV (200 Hz code, ss_hot), and the span of ±60 mV covers them with 5 mV left for the driver's common mode.
 
