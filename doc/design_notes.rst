@@ -119,6 +119,40 @@ LP gain spread under mismatch, second round
 
    No sample of the 300 lies outside +/-0.5 dB, against 27 of 300 for the second build's draw. The design target of at most 0.15 dB sigma at each code is missed at the 200 Hz and 2 kHz codes (0.169 and 0.173 dB). In this draw the LP node's offset explains 0.14 dB of the 200 Hz sigma (slope 0.117 dB per mV), and the residual of 0.095 dB is the followers', degeneration devices' and tails' own mismatch between gm1 and gm4. Q over the same draw lies between 0.952 and 1.084. Meeting 0.15 dB would need the offset below about 0.8 mV, which the plan's third lever (gain ahead of the loads) or PMOS units of twice the area with a second PMOS row would give. Neither was tried, because the rows are met with margin and both cost the common-mode margin that the averaged reference already spends.
 
+   The same draw with seed 11 on the drawn macro, where every device of the filter is its own instance in one flat extraction::
+
+      $ signoff sim signoff/lulfilt.toml trim --corner tt --samples 100 --seed 11 -j 5 --out build/draw100
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - LP gain sigma
+        - Mean
+        - Least, greatest
+        - Outside +/-0.5 dB
+        - LP node offset sigma
+      * - 200 Hz
+        - 0.206 dB
+        - -0.018 dB
+        - -0.619, +0.397 dB
+        - 1 of 100
+        - 1.37 mV
+      * - 2 kHz
+        - 0.210 dB
+        - -0.031 dB
+        - -0.641, +0.412 dB
+        - 1 of 100
+        - 1.21 mV
+      * - 20 kHz
+        - 0.162 dB
+        - -0.103 dB
+        - -0.549, +0.245 dB
+        - 1 of 100
+        - 1.31 mV
+
+   One sample (110035) lies outside +/-0.5 dB at all three codes, with the LP node 1.83 mV below the input's common mode at the 200 Hz code. At that code the offset explains 0.18 dB of the sigma (slope 0.130 dB per mV) and the residual is 0.10 dB, as in the draw on the drawn core, so the rise comes from a larger spread of the LP node's offset (1.37 mV against 1.19 mV) and a steeper slope, not from a new source. Q lies between 0.965 and 1.066 over the draw. The locked 20 seeds pass (worst -0.359 dB), but a yield near 99 % at the 0.5 dB limit is the row's real margin, and the offset levers above remain the way to raise it.
+
 Feedthrough of the input through the DDA tail nodes
    With every cmrp on inp and every cmrn on inn, as the plan has it, the low-pass response stopped falling near -40 dB: -42.1, -38.1 and -35.9 dB at 30 times f0 at the three codes, against -57.2, -55.7 and -56.4 dB with a fixed reference (trim bench, tt, schematic). The model's f0 read 2.5 to 3.3 % below the transistors at every corner and missed model_f0_2k at ff_cold (-3.26 %). The cause is the tail node of each DDA pair. It follows the average of its two gates, so it moves with the input on the reference gate, and the sense gate's gate-source capacitance carries that into the output node as a capacitive path from the input. Splitting each pair's reference side into a finger on inp and a finger on inn removed the feedthrough but put THD at -35 to -42 dB, because two weak-inversion fingers average through the exponential and add n·Ut·ln cosh(vid/(2·n·Ut)) to every node's common mode, a ripple of 1.6 mV at twice the tone at 60 mVpp. lulfilt_average now averages the input pair in voltage with two 2.87 MOhm poly resistors and a 1 pF MIM, and every cmrp and cmrn takes that node. The response at 30 times f0 is back to -57.2, -55.7 and -56.5 dB, the model is within 1.5 % at tt, THD is at most -55.8 dB over the five corners, and the LP gain moves by 0.017 dB for 5 mV of input common mode (trim and thd benches, signoff sim, schematic, and the whole run of signoff/lulfilt.toml).
 

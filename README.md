@@ -35,54 +35,54 @@ The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), sp
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| low-pass passband gain, 200 Hz code, after Vg trim | at least -0.5, at most 0.5 | 0.19471 | dB | ff_cold | -0.16685 | 0.19471 | met on the schematic |
-| low-pass passband gain, 2 kHz code, after Vg trim | at least -0.5, at most 0.5 | 0.13462 | dB | ff_cold | -0.13233 | 0.13462 | met on the schematic |
-| low-pass passband gain, 20 kHz code, after Vg trim | at least -0.5, at most 0.5 | -0.17426 | dB | ss_cold | -0.17426 | -0.00092504 | met on the schematic |
-| low-pass passband gain, 200 Hz code, fixed-seed mismatch | at least -0.5, at most 0.5 | 0.33395 | dB | tt sample 3 | -0.1848 | 0.33395 | met on the schematic |
-| low-pass passband gain, 2 kHz code, fixed-seed mismatch | at least -0.5, at most 0.5 | 0.32761 | dB | tt sample 3 | -0.22221 | 0.32761 | met on the schematic |
-| low-pass passband gain, 20 kHz code, fixed-seed mismatch | at least -0.5, at most 0.5 | -0.24769 | dB | tt sample 15 | -0.24769 | 0.2022 | met on the schematic |
-| Q, 200 Hz code, after Vg trim | at least 0.9, at most 1.1 | 0.98663 |  | ff_hot | 0.98663 | 1.0061 | met on the schematic |
-| Q, 2 kHz code, after Vg trim | at least 0.9, at most 1.1 | 1.0075 |  | ss_hot | 0.99338 | 1.0075 | met on the schematic |
-| Q, 20 kHz code, after Vg trim | at least 0.9, at most 1.1 | 1.0328 |  | ff_hot | 1.0143 | 1.0328 | met on the schematic |
-| Q, 200 Hz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0396 |  | tt sample 10 | 0.96298 | 1.0396 | met on the schematic |
-| Q, 2 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0426 |  | tt sample 10 | 0.96718 | 1.0426 | met on the schematic |
-| Q, 20 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0563 |  | tt sample 10 | 0.99022 | 1.0563 | met on the schematic |
-| f0 at the 200 Hz code with vtune at the low end of its span | at most 200 | 67.286 | Hz | ff_hot | 32.022 | 67.286 | met on the schematic |
-| f0 at the 20 kHz code with vtune at the high end of its span | at least 20000 | 24786 | Hz | ss_hot | 24786 | 32788 | met on the schematic |
-| f0 rise at the high end of vtune, 2 kHz code | at least 15 | 55.407 | % | ff_hot | 55.407 | 57.629 | met on the schematic |
-| f0 fall at the low end of vtune, 2 kHz code | at least 15 | 65.68 | % | ff_hot | 65.68 | 74.402 | met on the schematic |
-| THD at the low-pass output, 60 mVpp differential at 200 Hz, 2 kHz code | at most -40 | -55.791 | dB | ss_cold | -68.591 | -55.791 | met on the schematic |
-| whole circuit in transient with the ADC load: 200 Hz tone gain at the 2 kHz code | at least -0.5, at most 0.5 | 0.1651 | dB | ff_cold | -0.0993 | 0.1651 | met on the schematic |
-| power-up, then passband gain at the 200 Hz code | at least -0.5, at most 0.5 | 0.0905 | dB | tt | 0.0905 | 0.0905 | met on the schematic |
-| passband gain after stepping to the 2 kHz code | at least -0.5, at most 0.5 | 0.0139 | dB | tt | 0.0139 | 0.0139 | met on the schematic |
-| passband gain after stepping to the 20 kHz code | at least -0.5, at most 0.5 | -0.021 | dB | tt | -0.021 | -0.021 | met on the schematic |
-| common-mode loop phase margin, BP node, 200 Hz code | at least 45 | 81.364 | deg | ff_cold | 81.364 | 84.357 | met on the schematic |
-| common-mode loop phase margin, BP node, 2 kHz code | at least 45 | 76.005 | deg | ff_cold | 76.005 | 80.872 | met on the schematic |
-| common-mode loop phase margin, BP node, 20 kHz code | at least 45 | 68.819 | deg | ff_cold | 68.819 | 73.135 | met on the schematic |
-| common-mode loop phase margin, LP node, 200 Hz code | at least 45 | 87.324 | deg | ff_cold | 87.324 | 88.289 | met on the schematic |
-| common-mode loop phase margin, LP node, 2 kHz code | at least 45 | 85.971 | deg | ff_cold | 85.971 | 87.468 | met on the schematic |
-| common-mode loop phase margin, LP node, 20 kHz code | at least 45 | 83.451 | deg | ff_cold | 83.451 | 84.882 | met on the schematic |
-| supply ramp to both nodes within 10 mV of vcm, 200 Hz code | at most 20 | 0.10001 | ms | ss_hot | 0.062615 | 0.10001 | met on the schematic |
-| vdd current at the 20 kHz code, ADC load switching | at most 2.5 | 2.0961 | uA | tt | 2.0961 | 2.0961 | met on the schematic |
-| off-leg leakage as a share of the 200 Hz code's branch current, at 70 C | at most 1 | 0.63705 | % | ss_cold temp=70 | 0.50139 | 0.63705 | met on the schematic |
-| model f0 against the transistors, 200 Hz code | at least -3, at most 3 | -1.5892 | % | ff_cold | -1.5892 | -1.2577 | met on the schematic |
-| model f0 against the transistors, 2 kHz code | at least -3, at most 3 | -1.0417 | % | ff_hot | -1.0417 | -0.89735 | met on the schematic |
-| model f0 against the transistors, 20 kHz code | at least -3, at most 3 | 1.8311 | % | ff_cold | 0.90896 | 1.8311 | met on the schematic |
-| THD-limited input over integrated output noise from .noise, 20 kHz code | at least 50 | 54.433 | dB | ss_hot | 54.433 | 56.971 | met on the schematic (stretch) |
+| low-pass passband gain, 200 Hz code, after Vg trim | at least -0.5, at most 0.5 | 0.16063 | dB | ff_cold | -0.15823 | 0.16063 | met |
+| low-pass passband gain, 2 kHz code, after Vg trim | at least -0.5, at most 0.5 | -0.13264 | dB | ss_cold | -0.13264 | 0.13045 | met |
+| low-pass passband gain, 20 kHz code, after Vg trim | at least -0.5, at most 0.5 | -0.17055 | dB | ss_cold | -0.17055 | -0.027989 | met |
+| low-pass passband gain, 200 Hz code, fixed-seed mismatch | at least -0.5, at most 0.5 | -0.32869 | dB | tt sample 6 | -0.32869 | 0.23892 | met |
+| low-pass passband gain, 2 kHz code, fixed-seed mismatch | at least -0.5, at most 0.5 | -0.35468 | dB | tt sample 6 | -0.35468 | 0.19168 | met |
+| low-pass passband gain, 20 kHz code, fixed-seed mismatch | at least -0.5, at most 0.5 | -0.35921 | dB | tt sample 6 | -0.35921 | 0.091833 | met |
+| Q, 200 Hz code, after Vg trim | at least 0.9, at most 1.1 | 0.99251 |  | ff_hot | 0.99251 | 1.002 | met |
+| Q, 2 kHz code, after Vg trim | at least 0.9, at most 1.1 | 1.0078 |  | ss_hot | 0.99464 | 1.0078 | met |
+| Q, 20 kHz code, after Vg trim | at least 0.9, at most 1.1 | 1.0389 |  | ff_hot | 1.0067 | 1.0389 | met |
+| Q, 200 Hz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0437 |  | tt sample 3 | 0.96522 | 1.0437 | met |
+| Q, 2 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0461 |  | tt sample 3 | 0.96965 | 1.0461 | met |
+| Q, 20 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0578 |  | tt sample 3 | 0.99322 | 1.0578 | met |
+| f0 at the 200 Hz code with vtune at the low end of its span | at most 200 | 59.024 | Hz | ff_hot | 36.212 | 59.024 | met |
+| f0 at the 20 kHz code with vtune at the high end of its span | at least 20000 | 23922 | Hz | ff_hot | 23922 | 32716 | met |
+| f0 rise at the high end of vtune, 2 kHz code | at least 15 | 55.291 | % | ff_hot | 55.291 | 57.845 | met |
+| f0 fall at the low end of vtune, 2 kHz code | at least 15 | 65.651 | % | ff_hot | 65.651 | 74.443 | met |
+| THD at the low-pass output, 60 mVpp differential at 200 Hz, 2 kHz code | at most -40 | -55.632 | dB | ss_cold | -68.751 | -55.632 | met |
+| whole circuit in transient with the ADC load: 200 Hz tone gain at the 2 kHz code | at least -0.5, at most 0.5 | 0.1609 | dB | ff_cold | -0.0994 | 0.1609 | met |
+| power-up, then passband gain at the 200 Hz code | at least -0.5, at most 0.5 | 0.0912 | dB | tt | 0.0912 | 0.0912 | met |
+| passband gain after stepping to the 2 kHz code | at least -0.5, at most 0.5 | 0.0147 | dB | tt | 0.0147 | 0.0147 | met |
+| passband gain after stepping to the 20 kHz code | at least -0.5, at most 0.5 | -0.0189 | dB | tt | -0.0189 | -0.0189 | met |
+| common-mode loop phase margin, BP node, 200 Hz code | at least 45 | 81.563 | deg | ff_cold | 81.563 | 84.302 | met |
+| common-mode loop phase margin, BP node, 2 kHz code | at least 45 | 76.005 | deg | ff_cold | 76.005 | 80.813 | met |
+| common-mode loop phase margin, BP node, 20 kHz code | at least 45 | 68.816 | deg | ff_cold | 68.816 | 73.446 | met |
+| common-mode loop phase margin, LP node, 200 Hz code | at least 45 | 87.378 | deg | ff_cold | 87.378 | 88.27 | met |
+| common-mode loop phase margin, LP node, 2 kHz code | at least 45 | 85.971 | deg | ff_cold | 85.971 | 87.458 | met |
+| common-mode loop phase margin, LP node, 20 kHz code | at least 45 | 83.634 | deg | ff_cold | 83.634 | 84.631 | met |
+| supply ramp to both nodes within 10 mV of vcm, 200 Hz code | at most 20 | 0.10001 | ms | ss_hot | 0.062836 | 0.10001 | met |
+| vdd current at the 20 kHz code, ADC load switching | at most 2.5 | 2.0953 | uA | tt | 2.0953 | 2.0953 | met |
+| off-leg leakage as a share of the 200 Hz code's branch current, at 70 C | at most 1 | 0.29421 | % | ss_cold temp=70 | 0.27781 | 0.29421 | met |
+| model f0 against the transistors, 200 Hz code | at least -3, at most 3 | -1.5555 | % | ff_cold | -1.5555 | -1.2569 | met |
+| model f0 against the transistors, 2 kHz code | at least -3, at most 3 | -1.005 | % | ff_hot | -1.005 | -0.84629 | met |
+| model f0 against the transistors, 20 kHz code | at least -3, at most 3 | 2.2003 | % | ss_cold | 0.89848 | 2.2003 | met |
+| THD-limited input over integrated output noise from .noise, 20 kHz code | at least 50 | 54.489 | dB | ss_hot | 54.489 | 57.077 | met (stretch) |
 
-Copied unchanged from build/signoff/lulfilt/spec/table.md by scripts/splice_table.tcl.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| common-mode loop phase margin of the drawn integrator alone, least of the 200 Hz, 2 kHz and 20 kHz codes | at least 45 | 82.184 | deg | ff_cold | 82.184 | 83.465 | met |
-
-Copied unchanged from build/signoff/lulfilt_integrator/spec/table.md by scripts/splice_table.tcl.
+Copied unchanged from /tmp/ciroot/main/build/signoff/lulfilt/spec/table.md by scripts/splice_table.tcl.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| low-pass passband gain of the drawn filter, 2 kHz code, after Vg trim | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| common-mode loop phase margin of the drawn integrator alone, least of the 200 Hz, 2 kHz and 20 kHz codes | at least 45 | 82.14 | deg | ff_cold | 82.14 | 83.329 | met |
 
-Copied unchanged from build/signoff/lulfilt_macro/spec/table.md by scripts/splice_table.tcl.
+Copied unchanged from /tmp/ciroot/main/build/signoff/lulfilt_integrator/spec/table.md by scripts/splice_table.tcl.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| low-pass passband gain of the drawn filter, 2 kHz code, after Vg trim | at least -0.5, at most 0.5 | -0.13264 | dB | ss_cold | -0.13264 | 0.13045 | met |
+
+Copied unchanged from /tmp/ciroot/main/build/signoff/lulfilt_macro/spec/table.md by scripts/splice_table.tcl.
 
 <!-- results end -->
 
@@ -119,7 +119,7 @@ The whole filter is drawn as one macro, lulfilt, 562.2 um by 212.8 um (119,640 u
 | lulfilt_bias | 38.3 um by 170.2 um | 6,520 um2 |
 | lulfilt_vgbias | 113.2 um by 49.8 um | 5,639 um2 |
 | lulfilt_buffer | 27.2 um by 23.7 um | 645 um2 |
-| lulfilt_average | 37.5 um by 55.0 um | 2,061 um2 |
+| lulfilt_average | 38.7 um by 54.6 um | 2,110 um2 |
 | lulfilt | 562.2 um by 212.8 um | 119,640 um2 |
 
 Every pin is at the macro's edge. Positions are the centre of the pin in um from the macro's lower left corner.
@@ -148,7 +148,7 @@ Every matched device is written in its schematic finger by finger as it is drawn
 
 The followers, the two halves of the degeneration device and the tails are common-centroid. The loads of each output sit symmetric about the centre, with the three cmy diode units beside the centre (their centroid is a sixth of a slot off it, since three units in ten slots cannot share it exactly). In the DDA row the sense fingers (MD1, MD3) sit outside the reference fingers (MD2 on cmrp, MD4 on cmrn), and the two pairs' reference fingers sit on opposite sides of the centre, so a linear gradient cancels in the sum that sets the output common mode. The eight 27.75 um MIM units of an integrator form a checkerboard of the outp and outn plates in two rows above the transconductor.
 
-In the bias the pb diode and its nb and nbq copies share one row (PB1 PNB1 PNBQ1 PNBQ2 PNB2 PB2) and the nb and nbq diodes another (NB1 NBQ1 NBQ2 NB2 NB3 NBQ3 NBQ4 NB4), both common-centroid with dummies. The Vg bias draws its replica follower, replica M2 and replica tail in the same finger widths and orientation as M1, M2 and the tails of the core. Each buffer interdigitates the ten fingers of its two current sources, and the two averaging resistors are interleaved segment by segment.
+In the bias the pb diode and its nb and nbq copies share one row (PB1 PNB1 PNBQ1 PNBQ2 PNB2 PB2) and the nb and nbq diodes another (NB1 NBQ1 NBQ2 NB2 NB3 NBQ3 NBQ4 NB4), both common-centroid with dummies. The Vg bias draws its replica follower, replica M2 and replica tail in the same finger widths and orientation as M1, M2 and the tails of the core. Each buffer interdigitates the ten fingers of its two current sources, and the two averaging resistors are identical serpentines side by side.
 
 Three planted layout and netlist faults guard the drawing: swapped_output lands one follower finger's drain on the wrong output of the transconductor, mirror_finger puts a finger of the nbq copy on the nb line of the bias, and copied_leg changes the bias netlist's 20 kHz leg without the drawing. LVS reports each of them.
 
@@ -172,7 +172,7 @@ Other targets:
 | make sweeps | fits the model at tt and runs it over code, vtune, temperature and amplitude into doc/sweeps (outside CI) |
 | make plots | draws the datasheet's plots into doc/plots from transistor runs at tt and the model sweeps (outside CI) |
 
-`make test` took 412 s on 8 cores in the last full run, from a clean clone with an empty HOME. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
+`make test` took 653 s on 8 cores in the last full run, from a clean clone with an empty HOME, with the whole macro drawn and extracted. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
 
 ## Layout of the repository
 
