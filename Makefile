@@ -38,6 +38,10 @@ signoff: build
 	done; \
 	echo "LP gain against the input common mode, trim bench at tt (stands in for the goals that signoff cannot read):"; \
 	tclsh scripts/incm_check.tcl build/signoff/lulfilt/spec/trim/tt/run.log 0.25 || status=1; \
+	echo "Model fitted at 27 C against the transistors at 0 C and 70 C, worst per corner (a goal of 3 % that signoff cannot read, listed in signoff/pending):"; \
+	for log in build/signoff/lulfilt/spec/model/*/command.log; do \
+	  grep -H "^f0_err_temp_worst_pct = " $$log || { echo "no f0_err_temp_worst_pct in $$log"; status=1; }; \
+	done; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 

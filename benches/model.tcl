@@ -170,6 +170,10 @@ xtail1 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.5
 xtail2 tail nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58
 vtail tail 0 0.2
 
+* copy of the replica current I_T, to read it
+xitcopy itcopy pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vitcopy itcopy 0 0.8
+
 .control
 set num_threads=1
 "
@@ -193,6 +197,8 @@ reset
 op
 let ib = i(vtail)
 echo \"ib $index \$&ib\"
+let it = i(vitcopy)
+echo \"it $index \$&it\"
 let dcm = (v(outpcm) + v(outncm))/2 - v(vcm)
 echo \"cm $index \$&dcm\"
 "
@@ -238,6 +244,13 @@ echo \"dc $index $differential \$&iout\"
                 lappend bias [expr {abs($current)}]
             }
         }
+        set replica {}
+        foreach row [rows $output it 2] {
+            lassign $row at current
+            if {$at == $index} {
+                lappend replica [expr {abs($current)}]
+            }
+        }
         set offsets {}
         foreach row [rows $output cm 2] {
             lassign $row at offset
@@ -246,10 +259,10 @@ echo \"dc $index $differential \$&iout\"
             }
         }
         if {[llength $gms] != [llength $tunes] || [llength $currents] != [llength $differentials]
-                || [llength $bias] != 1 || [llength $offsets] != 1} {
+                || [llength $bias] != 1 || [llength $replica] != 1 || [llength $offsets] != 1} {
             fail "block run at $temp C: missing figures for the $code code"
         }
-        dict set result $code [dict create gm $gms gmq $gmqs dc $currents ib [lindex $bias 0] dcm [lindex $offsets 0]]
+        dict set result $code [dict create gm $gms gmq $gmqs dc $currents ib [lindex $bias 0] it [lindex $replica 0] dcm [lindex $offsets 0]]
         incr index
     }
     return $result
@@ -364,7 +377,7 @@ alter ilpn ac = 0
 
 # Fit the model's parameters from block and filter runs at one temperature
 
-proc fit_at {temp blocks filter} {
+proc fit_at {temp blocks filter law} {
     global codes vcm
     set kelvin [expr {$temp + 273.15}]
     set data [dict create]
@@ -374,7 +387,7 @@ proc fit_at {temp blocks filter} {
     if {[catch {modelfit::fit_gm $temp $vcm $data} fit]} {
         fail "Gm fit at $temp C: $fit"
     }
-    set params [dict create LULFILT_N [dict get $fit n]]
+    set params [dict create LULFILT_N [dict get $fit n] LULFILT_T_FIT $temp]
     foreach code $codes {
         set suffix [string toupper $code]
         set gms {}
@@ -400,6 +413,8 @@ proc fit_at {temp blocks filter} {
         dict set params LULFILT_DCM_T_$suffix [expr {[dict get $blocks $code dcm] / $kelvin}]
         dict set params LULFILT_C_BP_$suffix [dict get $filter $code cbp]
         dict set params LULFILT_C_LP_$suffix [dict get $filter $code clp]
+        dict set params LULFILT_IB_0_$suffix [lindex [dict get $law $code ib] 0]
+        dict set params LULFILT_IB_70_$suffix [lindex [dict get $law $code ib] 1]
         dict set params fit_max_pct_$code [dict get $fit $code max_pct]
     }
     return $params
@@ -437,12 +452,44 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Runs at the corner's temperature
+# Block and filter runs at 0 C, 27 C and 70 C, the corner's own among them
 
 note "corner $::env(SIGNOFF_CORNER), $corner_temp C, vdd $vdd V"
-set blocks [block_runs $corner_temp]
-set filter [filter_runs $corner_temp]
-set params [fit_at $corner_temp $blocks $filter]
+set runs [dict create]
+foreach temp {0 27 70} {
+    dict set runs $temp [dict create blocks [block_runs $temp] filter [filter_runs $temp]]
+}
+if {$corner_temp ni {0 27 70}} {
+    foreach temp {0 27 70} {
+        if {$corner_temp == $temp} {
+            set corner_temp $temp
+        }
+    }
+}
+if {![dict exists $runs $corner_temp]} {
+    dict set runs $corner_temp [dict create blocks [block_runs $corner_temp] filter [filter_runs $corner_temp]]
+}
+
+# I_B of each code against temperature, from the bias mirror in the block runs,
+# and the replica current I_T, which the model leaves out but the bench reports
+set law [dict create]
+foreach code $codes {
+    foreach current {ib it} {
+        set points {}
+        foreach temp {0 70} {
+            lappend points [list $temp [dict get $runs $temp blocks $code $current]]
+        }
+        if {[catch {modelfit::bias_law $points} line]} {
+            fail "$current of the $code code against temperature: $line"
+        }
+        dict set law $code $current $line
+    }
+}
+
+# Fit at the corner's temperature
+set blocks [dict get $runs $corner_temp blocks]
+set filter [dict get $runs $corner_temp filter]
+set params [fit_at $corner_temp $blocks $filter $law]
 set image [build_model model_$corner_temp $params]
 set model [model_f0 $image $params 0 $corner_temp]
 
@@ -466,29 +513,26 @@ foreach code $codes {
     figure f0_err_${code}_pct [modelfit::error_pct [dict get $model $code] $transistor]
 }
 
-# Fit at 0 C and predict 70 C at the same process corner
+# Fit at 27 C and predict 0 C and 70 C at the same process corner
 
-if {$corner_temp == 0} {
-    set cold_blocks $blocks
-    set cold_params $params
+if {$corner_temp == 27} {
+    set warm_params $params
+    set warm_image $image
 } else {
-    set cold_blocks [block_runs 0]
-    set cold_params [fit_at 0 $cold_blocks [filter_runs 0]]
+    set warm_params [fit_at 27 [dict get $runs 27 blocks] [dict get $runs 27 filter] $law]
+    set warm_image [build_model model_27 $warm_params]
 }
-if {$corner_temp == 70} {
-    set hot_blocks $blocks
-    set hot_filter $filter
-} else {
-    set hot_blocks [block_runs 70]
-    set hot_filter [filter_runs 70]
-}
-set cold_image [build_model model_0 $cold_params]
-set predicted [model_f0 $cold_image $cold_params 0 70]
 set errors {}
-foreach code $codes {
-    set error [modelfit::error_pct [dict get $predicted $code] [dict get $hot_filter $code f0]]
-    lappend errors $error
-    figure f0_err_70c_from_0c_${code}_pct $error
-    figure ib_rise_0c_to_70c_${code}_pct [modelfit::error_pct [dict get $hot_blocks $code ib] [dict get $cold_blocks $code ib]]
+foreach temp {0 70} {
+    set predicted [model_f0 $warm_image $warm_params 0 $temp]
+    foreach code $codes {
+        set error [modelfit::error_pct [dict get $predicted $code] [dict get $runs $temp filter $code f0]]
+        lappend errors $error
+        figure f0_err_${temp}c_from_27c_${code}_pct $error
+    }
 }
-figure f0_err_70c_from_0c_worst_pct [modelfit::worst $errors]
+foreach code $codes {
+    figure ib_rise_0c_to_70c_${code}_pct [modelfit::error_pct [lindex [dict get $law $code ib] 1] [lindex [dict get $law $code ib] 0]]
+    figure it_rise_0c_to_70c_${code}_pct [modelfit::error_pct [lindex [dict get $law $code it] 1] [lindex [dict get $law $code it] 0]]
+}
+figure f0_err_temp_worst_pct [modelfit::worst $errors]

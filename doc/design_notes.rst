@@ -324,7 +324,25 @@ Plus signs in the parameter file
    iverilog reads `+define+NAME=1.2e+05` as two defines split at the second plus, and stopped on the model's first parameter file. The parameters are now written with the exponent's plus left out (1.2e05).
 
 Prediction across temperature
-   Fitted at 0 C and run at 70 C, the model's f0 reads 5.8 to 8.2 % below the transistor filter at 70 C (model bench, f0_err_70c_from_0c_worst_pct at ss_cold, ss_hot, ff_hot and ff_cold). The block runs' I_B rises 2.8 to 9.2 % between 0 C and 70 C at the same corners (ib_rise_0c_to_70c_*_pct), which a fit at one temperature holds constant. The model bench fits at each corner's own temperature, which keeps the model_f0 rows within 2.1 %, and the datasheet states the cross-temperature error.
+   Fitted at 0 C and run at 70 C with I_B held, the model's f0 read 5.8 to 8.2 % below the transistor filter at 70 C (model bench, with only the core drawn), because I_B from the bias mirror rises 2.8 to 9.2 % between 0 C and 70 C. The model now takes I_B(T) of each code as a line through the bias mirror's I_B at 0 C and 70 C from the model bench's own block runs (modelfit::bias_law), and scales a and b by I_B at the fit's temperature over I_B at the run's. The model bench fits at 27 C and prints the error against the transistor filter at 0 C and at 70 C for every code (f0_err_0c_from_27c_*_pct, f0_err_70c_from_27c_*_pct, f0_err_temp_worst_pct). A goal holds the worst at 3 %, and it is missed:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - tt
+        - ss (ss_cold, ss_hot)
+        - ff (ff_cold, ff_hot)
+      * - I_B(T) in a and b (the model as built)
+        - 4.64 %
+        - 5.12 %
+        - 4.23 %
+      * - I_B(T) in a, the replica current I_T(T) in b
+        - 4.83 %
+        - 5.30 %
+        - 4.42 %
+
+   Each figure is the worst of the six, and in every case the 20 kHz code at 0 C (signoff sim of the model bench at the five corners on the drawn macro; the two cold and the two hot corners share their runs at 0 C, 27 C and 70 C). The 200 Hz and 2 kHz codes lie within 2.4 %. The 20 kHz code's error has two parts at tt. The model fitted at 27 C already reads about 2 % high at 27 C (model_f0_20k). The block runs' Gm of that code at the centre of vtune rises 8.2 % from 27 C to 0 C (535.3 nS to 579.1 nS), and the filter's f0 7.9 %, where Ut/I_B predicts 10.9 %, since I_B of the 20 kHz code falls as it cools (70.3 nA at 0 C, 69.6 nA at 27 C). The replica current I_T of that code moves like I_B (it_rise_0c_to_70c_20k_pct -4.5 % against ib_rise -3.1 % at tt), which is why the second attempt did not help. The remaining gap is a temperature dependence of the transconductor outside Ut/I_B, which the law 1/Gm = (a + b exp(...)) with a and b proportional to T/I_B does not hold. A third attempt would fit that dependence from the block runs at 0 C and 70 C, at the cost of a model that is no longer a fit at one temperature.
 
 Planted faults and the model
    The planted circuit fault copied_leg (tests/faults/copied_leg.patch) makes the 20 kHz leg of the bias mirror a copy of the 2 kHz leg. Applied to a copy of the project while the bias was still simulated from its schematic, the range bench reads f0_highest of 2838 Hz at ss_hot, and the model bench at tt reads I_B of the 20 kHz code as 8.03 nA (71.7 nA unpatched) and the model's f0 of that code as 2595 Hz (21071 Hz unpatched), still within 0.5 % of the transistor filter, because the model's block runs see the same mirror (`signoff sim` of the range bench at ss_hot and of the model bench at tt on the patched copy). The other planted circuit fault, narrow_replica, reads vg_span_up of 3.6 % at tt (tune bench, same kind of run).

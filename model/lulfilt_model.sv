@@ -27,7 +27,14 @@ module lulfilt_model #(
     parameter real VL_T_20K,
     parameter real DCM_T_200,
     parameter real DCM_T_2K,
-    parameter real DCM_T_20K
+    parameter real DCM_T_20K,
+    parameter real T_FIT,
+    parameter real IB_0_200,
+    parameter real IB_0_2K,
+    parameter real IB_0_20K,
+    parameter real IB_70_200,
+    parameter real IB_70_2K,
+    parameter real IB_70_20K
 ) (
     input  real        vin,
     input  logic [2:0] code,
@@ -79,7 +86,8 @@ module lulfilt_model #(
 
     // Select the code and evaluate 1/Gm = a + b exp(-(vtune - v_icm)/(n Ut)).
     // Gm follows the common mode v_icm of its own inputs: gm1 sees vcm, while gm2, gm3
-    // and gm4 see the nodes, which sit dcm above vcm.
+    // and gm4 see the nodes, which sit dcm above vcm. a and b scale with Ut/I_B, and
+    // I_B follows the bias mirror's own line through its values at 0 C and 70 C.
     task set_bias;
         logic biased;
         real a_t;
@@ -89,6 +97,9 @@ module lulfilt_model #(
         real dcm;
         real kelvin;
         real thermal;
+        real ib_0;
+        real ib_70;
+        real scale;
         begin
             biased = 1'b1;
             case (code)
@@ -101,6 +112,8 @@ module lulfilt_model #(
                     dcm_t = DCM_T_200;
                     c_bp = C_BP_200;
                     c_lp = C_LP_200;
+                    ib_0 = IB_0_200;
+                    ib_70 = IB_70_200;
                 end
                 3'b010: begin
                     a_t = A_T_2K;
@@ -111,6 +124,8 @@ module lulfilt_model #(
                     dcm_t = DCM_T_2K;
                     c_bp = C_BP_2K;
                     c_lp = C_LP_2K;
+                    ib_0 = IB_0_2K;
+                    ib_70 = IB_70_2K;
                 end
                 3'b100: begin
                     a_t = A_T_20K;
@@ -121,6 +136,8 @@ module lulfilt_model #(
                     dcm_t = DCM_T_20K;
                     c_bp = C_BP_20K;
                     c_lp = C_LP_20K;
+                    ib_0 = IB_0_20K;
+                    ib_70 = IB_70_20K;
                 end
                 default:
                     biased = 1'b0;
@@ -135,9 +152,10 @@ module lulfilt_model #(
             kelvin = temp_c + ZERO_CELSIUS;
             thermal = BOLTZMANN * kelvin / CHARGE;
             if (biased) begin
+                scale = (ib_0 + (ib_70 - ib_0) * T_FIT / 70.0) / (ib_0 + (ib_70 - ib_0) * temp_c / 70.0);
                 dcm = dcm_t * kelvin;
-                gm_input = 1.0 / (a_t * kelvin + b_t * kelvin * $exp(-(vtune - vcm) / (N * thermal)));
-                gm = 1.0 / (a_t * kelvin + b_t * kelvin * $exp(-(vtune - vcm - dcm) / (N * thermal)));
+                gm_input = 1.0 / (scale * kelvin * (a_t + b_t * $exp(-(vtune - vcm) / (N * thermal))));
+                gm = 1.0 / (scale * kelvin * (a_t + b_t * $exp(-(vtune - vcm - dcm) / (N * thermal))));
                 vl = vl_t * kelvin;
             end else begin
                 gm = 0.0;

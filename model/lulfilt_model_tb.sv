@@ -36,6 +36,13 @@ module lulfilt_model_tb;
     localparam real DCM_T_200 = `LULFILT_DCM_T_200;
     localparam real DCM_T_2K = `LULFILT_DCM_T_2K;
     localparam real DCM_T_20K = `LULFILT_DCM_T_20K;
+    localparam real T_FIT = `LULFILT_T_FIT;
+    localparam real IB_0_200 = `LULFILT_IB_0_200;
+    localparam real IB_0_2K = `LULFILT_IB_0_2K;
+    localparam real IB_0_20K = `LULFILT_IB_0_20K;
+    localparam real IB_70_200 = `LULFILT_IB_70_200;
+    localparam real IB_70_2K = `LULFILT_IB_70_2K;
+    localparam real IB_70_20K = `LULFILT_IB_70_20K;
 
     // Check mode settings
     localparam integer CHECK_STEPS = 500;
@@ -66,7 +73,10 @@ module lulfilt_model_tb;
         .KQ_200(KQ_200), .KQ_2K(KQ_2K), .KQ_20K(KQ_20K),
         .KG_200(KG_200), .KG_2K(KG_2K), .KG_20K(KG_20K),
         .VL_T_200(VL_T_200), .VL_T_2K(VL_T_2K), .VL_T_20K(VL_T_20K),
-        .DCM_T_200(DCM_T_200), .DCM_T_2K(DCM_T_2K), .DCM_T_20K(DCM_T_20K)
+        .DCM_T_200(DCM_T_200), .DCM_T_2K(DCM_T_2K), .DCM_T_20K(DCM_T_20K),
+        .T_FIT(T_FIT),
+        .IB_0_200(IB_0_200), .IB_0_2K(IB_0_2K), .IB_0_20K(IB_0_20K),
+        .IB_70_200(IB_70_200), .IB_70_2K(IB_70_2K), .IB_70_20K(IB_70_20K)
     ) model (
         .vin(vin), .code(code), .vtune(vtune), .vcm(vcm), .temp_c(temp_c), .step(step),
         .lp(lp), .bp(bp)

@@ -338,6 +338,56 @@ proc modelfit::fit_linear_range {gm points} {
     return $range
 }
 
+# Fit I_B = I_0 + s T through bias runs at two or more temperatures, and give
+# the line's I_B at 0 C and 70 C
+
+proc modelfit::bias_law {points} {
+    if {[llength $points] < 2} {
+        fail "[llength $points] bias points, at least 2 are needed"
+    }
+    set temps {}
+    set currents {}
+    set index 0
+    foreach point $points {
+        incr index
+        if {[llength $point] != 2} {
+            fail "bias point $index: expected a temperature and a current, got \"$point\""
+        }
+        lassign $point temp_text current_text
+        set temp [number "bias point $index temperature" $temp_text]
+        set current [number "bias point $index current" $current_text]
+        if {$current <= 0} {
+            fail "bias point $index: current $current A is not positive"
+        }
+        lappend temps $temp
+        lappend currents $current
+    }
+    if {[tcl::mathfunc::max {*}$temps] - [tcl::mathfunc::min {*}$temps] < 1.0} {
+        fail "the bias points span less than 1 C"
+    }
+
+    # Least-squares line through the points
+    set count [llength $temps]
+    set temp_mean [expr {[tcl::mathop::+ {*}$temps] / double($count)}]
+    set current_mean [expr {[tcl::mathop::+ {*}$currents] / double($count)}]
+    set covariance 0.0
+    set variance 0.0
+    foreach temp $temps current $currents {
+        set covariance [expr {$covariance + ($temp - $temp_mean) * ($current - $current_mean)}]
+        set variance [expr {$variance + ($temp - $temp_mean) ** 2}]
+    }
+    set slope [expr {$covariance / $variance}]
+    set result {}
+    foreach temp {0.0 70.0} {
+        set current [expr {$current_mean + $slope * ($temp - $temp_mean)}]
+        if {$current <= 0} {
+            fail [format "the bias line gives %.4g A at %g C, which is not positive" $current $temp]
+        }
+        lappend result $current
+    }
+    return $result
+}
+
 # Average element-wise ratios that must agree within 2 %
 
 proc modelfit::ratio {numerators denominators} {

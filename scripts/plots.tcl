@@ -89,7 +89,14 @@ proc read_run {folder bench} {
         fail "$cells: expected the cells of bench $bench, got \"[lindex $lines 0]\""
     }
     set extracted [llength [lsearch -all -regexp $lines {^\* \S+, extracted by }]]
-    set netlist [expr {$extracted > 0 ? "extracted core" : "schematic only"}]
+    set macro [llength [lsearch -all -regexp $lines {^\* lulfilt, extracted by }]]
+    if {$macro > 0} {
+        set netlist "extracted macro"
+    } elseif {$extracted > 0} {
+        set netlist "extracted blocks"
+    } else {
+        set netlist "schematic only"
+    }
     set out [file join {*}[lrange $parts 0 end-3]]
     return [dict create folder $folder bench $bench corner $corner vdd $vdd temp [parse_number $temp] \
         netlist $netlist out [display_path $out] name [lindex $parts end] \

@@ -270,6 +270,39 @@ test model_fit.tone_missing_file {
         {modelfit::tone_phase [file join $scratch absent.dat] 1000 4 0 10000}
 }
 
+# I_B against temperature
+
+test model_fit.bias_law_two_points {
+    lassign [modelfit::bias_law {{0 7.0e-9} {70 7.7e-9}}] cold hot
+    check_near "I_B at 0 C" $cold 7.0e-9 1e-15
+    check_near "I_B at 70 C" $hot 7.7e-9 1e-15
+}
+
+test model_fit.bias_law_line {
+    # Three points on I_B = 7 nA + 10 pA/K T, given out of order
+    lassign [modelfit::bias_law {{27 7.27e-9} {70 7.7e-9} {0 7.0e-9}}] cold hot
+    check_near "I_B at 0 C" $cold 7.0e-9 1e-15
+    check_near "I_B at 70 C" $hot 7.7e-9 1e-15
+}
+
+test model_fit.bias_law_falling {
+    lassign [modelfit::bias_law {{0 8.0e-9} {70 7.3e-9}}] cold hot
+    check_near "I_B at 0 C" $cold 8.0e-9 1e-15
+    check_near "I_B at 70 C" $hot 7.3e-9 1e-15
+}
+
+test model_fit.bias_law_errors {
+    check_error "1 bias points, at least 2 are needed" {modelfit::bias_law {{27 7e-9}}}
+    check_error "bias point 2 current \"n/a\" is not a finite number" \
+        {modelfit::bias_law {{0 7e-9} {70 n/a}}}
+    check_error "bias point 1: expected a temperature and a current*" \
+        {modelfit::bias_law {{0} {70 7e-9}}}
+    check_error "bias point 2: current -7e-*9 A is not positive" \
+        {modelfit::bias_law {{0 7e-9} {70 -7e-9}}}
+    check_error "the bias points span less than 1 C" \
+        {modelfit::bias_law {{27 7e-9} {27.5 7.1e-9}}}
+}
+
 # Error and worst value
 
 test model_fit.error_pct {

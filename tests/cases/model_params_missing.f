@@ -23,3 +23,10 @@
 +define+LULFILT_DCM_T_200=6.4e-6
 +define+LULFILT_DCM_T_2K=5.6e-6
 +define+LULFILT_DCM_T_20K=4.9e-6
++define+LULFILT_T_FIT=27
++define+LULFILT_IB_0_200=7.2e-10
++define+LULFILT_IB_0_2K=7.2e-09
++define+LULFILT_IB_0_20K=7.2e-08
++define+LULFILT_IB_70_200=7.2e-10
++define+LULFILT_IB_70_2K=7.2e-09
++define+LULFILT_IB_70_20K=7.2e-08

@@ -51,7 +51,7 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 
 ## Electrical characteristics
 
-Every figure below comes from the last whole run of `make test` (signoff run of signoff/lulfilt.toml and signoff/lulfilt_integrator.toml, from a clean clone). Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted" means that all four transconductors and both integrators are simulated from the extraction of the drawn core (capacitance only), while the bias mirror, the Vg bias, the input average, the buffers and the wiring between blocks are schematics. Every output is loaded with the ADC model (2 pF switched at 10 kS/s) and every input is fed through 10 kOhm.
+Every figure below comes from the whole run of `make test` made before the rest of the filter was drawn, with only the core extracted (signoff run of signoff/lulfilt.toml and signoff/lulfilt_integrator.toml, from a clean clone). The README's results table holds the last whole run, on the drawn macro. Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted" means that all four transconductors and both integrators are simulated from the extraction of the drawn core (capacitance only), while the bias mirror, the Vg bias, the input average, the buffers and the wiring between blocks are schematics. Every output is loaded with the ADC model (2 pF switched at 10 kS/s) and every input is fed through 10 kOhm.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -94,19 +94,19 @@ Over 100 further mismatch seeds at tt (seed 7), the LP gain has a sigma of 0.169
 
 ![LP and BP responses](plots/response.png)
 
-The low-pass and band-pass responses at the three codes, each trimmed to its target f0 (trim bench, tt, extracted core).
+The low-pass and band-pass responses at the three codes, each trimmed to its target f0 (trim bench, tt, on the drawn macro).
 
 ![f0 against vtune](plots/f0_vtune.png)
 
-f0 against vtune at 0, 27 and 70 C. The lines are the model fitted at 27 C (make sweeps); the points are the transistor filter (tuning bench, tt, extracted core). The model carries temperature through Ut in every term of its law but holds I_B constant, and I_B changes with temperature, so its 0 C and 70 C lines are predictions from the 27 C fit and lie off the points by a few percent.
+f0 against vtune at 0, 27 and 70 C. The lines are the model fitted at 27 C (make sweeps); the points are the transistor filter (tuning bench, tt, on the drawn macro). The model carries temperature through Ut in every term of its law and through I_B, whose line it takes from the bias mirror at 0 C and 70 C. Its 0 C and 70 C lines are predictions from the 27 C fit, and they lie within a few percent of the points, furthest at the 20 kHz code at 0 C.
 
 ![THD against amplitude](plots/thd_amplitude.png)
 
-THD of the low-pass output against the differential input amplitude, with a tone at a tenth of each code's target f0 (model, make sweeps). The model's tanh transfer overstates the distortion at small amplitude: at 60 mVpp and the 2 kHz code it reads -56.4 dB, where the transistor filter reads -61.7 dB (thd bench, tt). Use these curves for the trend with amplitude, and the transistor figure for the limit.
+THD of the low-pass output against the differential input amplitude, with a tone at a tenth of each code's target f0 (model, make sweeps). The model's tanh transfer overstates the distortion at small amplitude: at 60 mVpp and the 2 kHz code it reads -56.3 dB, where the transistor filter reads -61.1 dB (thd bench, tt, on the drawn macro). Use these curves for the trend with amplitude, and the transistor figure for the limit.
 
 ![Common-mode loop](plots/cmfb_loop_bp.png)
 
-Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench, tt, extracted core). The BP node, which carries three transconductors, has the lower margin of the two nodes.
+Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench, tt, on the drawn blocks, since the bench builds its own copy of the biquad from them). The BP node, which carries three transconductors, has the lower margin of the two nodes.
 
 ## Application information
 
@@ -124,23 +124,26 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 ## Model
 
-model/lulfilt_model.sv is a real-number, timed SystemVerilog model of the biquad that Icarus Verilog runs (iverilog -g2012). Each transconductor follows 1/Gm = a + b·exp(-(vtune - v_icm)/(n·Ut)), with a = A_T·T and b = B_T·T per code, n for all codes, v_icm the common mode of its own inputs, and a tanh large-signal transfer. The model bench (benches/model.tcl) fits these parameters at each corner from runs of one transconductor biased from lulfilt_bias and lulfilt_vgbias, measures each node's capacitance and common-mode offset, and compares the model's f0 with the transistor filter with vtune at the input's common mode (rows model_f0_*, in the table above).
+model/lulfilt_model.sv is a real-number, timed SystemVerilog model of the biquad that Icarus Verilog runs (iverilog -g2012). Each transconductor follows 1/Gm = a + b·exp(-(vtune - v_icm)/(n·Ut)), with a = A_T·T·s and b = B_T·T·s per code, where s is I_B at the fit's temperature over I_B at the run's, n for all codes, v_icm the common mode of its own inputs, and a tanh large-signal transfer. I_B of each code follows a line through the bias mirror's I_B at 0 C and 70 C. The model bench (benches/model.tcl) fits these parameters at each corner from runs of one transconductor biased from lulfilt_bias and lulfilt_vgbias, measures each node's capacitance and common-mode offset, and compares the model's f0 with the transistor filter with vtune at the input's common mode (rows model_f0_*, in the table above).
 
-Fitted at 0 C and run at 70 C, the model reads up to 9.4 % (6.7 % at tt) below the transistor filter (model bench, f0_err_70c_from_0c_worst_pct over the five corners), because the block runs' I_B changes by -3.8 to +10.1 % between 0 C and 70 C and the law holds it constant. Fit the model at the temperature that you simulate, as the model bench does.
+Fitted at 27 C and run at 0 C and 70 C, the model reads within 2.4 % of the transistor filter at the 200 Hz and 2 kHz codes, and up to 5.1 % high at the 20 kHz code at 0 C (4.6 % at tt; model bench, f0_err_temp_worst_pct, signoff sim at the five corners on the drawn macro). This misses the model's goal of 3 %, and the design notes give its cause. Fit the model at the temperature that you simulate, as the model bench does for the model_f0 rows.
 
 ## Layout
 
-The core, lulfilt_integrator, is one transconductor (lulfilt_ota) with its common-mode feedback and its pair of integrating capacitors, drawn in Magic from the kit's device generators. The filter uses the drawn transconductor for gm1 and gm2 and the drawn integrator for gm3 and gm4.
+The whole filter is one macro, lulfilt, 562.2 um by 212.8 um (119,640 um2), drawn in Magic from the kit's device generators and signed off by signoff/lulfilt_macro.toml (DRC in Magic and KLayout, LVS, extraction and its LEF). `make layout` writes its GDS and LEF into build/layout. The README's Macro section gives its floor plan, the size of each cell and the place of every pin.
 
-![Layout of lulfilt_integrator](layout.png)
+![Layout of the lulfilt macro](layout.png)
 
 | Cell | Size | Area |
 |---|---|---|
 | lulfilt_ota | 117.0 um by 141.5 um | 16,560 um2 |
 | lulfilt_integrator | 129.6 um by 211.8 um | 27,462 um2 |
-
-The followers, the two halves of the degeneration device, the tails and the DDA's tails and pairs are placed common-centroid, with dummies on their own diffusion at the row ends. The eight 27.75 um MIM units of the integrator form a checkerboard of the two output plates. Every port of both cells is labelled on metal in the top cell. Magic and KLayout find no DRC error, and netgen matches the extraction with the schematic (signoff/lulfilt_integrator.toml).
+| lulfilt_bias | 38.3 um by 170.2 um | 6,520 um2 |
+| lulfilt_vgbias | 113.2 um by 49.8 um | 5,639 um2 |
+| lulfilt_buffer | 27.2 um by 23.7 um | 645 um2 |
+| lulfilt_average | 38.7 um by 54.6 um | 2,110 um2 |
+| lulfilt | 562.2 um by 212.8 um | 119,640 um2 |
 
 ## Rows not met
 
-Every row of the specification is met on the extracted core at every corner and over the 20 fixed mismatch seeds. The whole filter is not drawn yet, so the macro's own row (LP gain on the drawn filter) stands open in signoff/pending. The bound of 0.25 dB on the LP gain's change with the input's common mode is held by the project's own check in `make test`, because signoff's goals read only the rows' figures.
+Every row of the specification is met on the extracted macro at every corner and over the 20 fixed mismatch seeds, and the macro's own row (LP gain on the drawn filter) is met at every corner (signoff/lulfilt_macro.toml, last whole run of `make test`). The figures in the tables above come from the run before the macro was drawn, as their run names say. The bound of 0.25 dB on the LP gain's change with the input's common mode is held by the project's own check in `make test`, because signoff's goals read only the rows' figures. The model's goal of 3 % across temperature is missed (5.1 % at worst, see Model) and stands in signoff/pending.

@@ -15,10 +15,10 @@ tclsh scripts/plots.tcl \
 
 | Plot | Contents | Made from |
 |---|---|---|
-| response.png | LP and BP gain at each code, with vtune trimmed to the code's f0 | trim bench, tt, 1.8 V, 27 C, extracted core (build/plots/trim/spec/trim/tt) |
-| f0_vtune.png | f0 against vtune at 0, 27 and 70 C, model lines and transistor points | tuning bench, tt, 1.8 V, extracted core (build/plots/tuning/spec/tuning/tt_temp_0.0, build/plots/tuning/spec/tuning/tt_temp_27.0, build/plots/tuning/spec/tuning/tt_temp_70.0), and doc/sweeps/f0_vtune_model.csv |
+| response.png | LP and BP gain at each code, with vtune trimmed to the code's f0 | trim bench, tt, 1.8 V, 27 C, extracted macro (build/plots/trim/spec/trim/tt) |
+| f0_vtune.png | f0 against vtune at 0, 27 and 70 C, model lines and transistor points | tuning bench, tt, 1.8 V, extracted macro (build/plots/tuning/spec/tuning/tt_temp_0.0, build/plots/tuning/spec/tuning/tt_temp_27.0, build/plots/tuning/spec/tuning/tt_temp_70.0), and doc/sweeps/f0_vtune_model.csv |
 | thd_amplitude.png | THD against the differential input amplitude at each code | doc/sweeps/thd_amplitude_model.csv |
-| cmfb_loop_bp.png | Common-mode loop gain and phase of the BP node at each code, with the phase margin at crossover | cmfb bench, tt, 1.8 V, 27 C, extracted core (build/plots/cmfb/spec/cmfb/tt) |
+| cmfb_loop_bp.png | Common-mode loop gain and phase of the BP node at each code, with the phase margin at crossover | cmfb bench, tt, 1.8 V, 27 C, extracted blocks (build/plots/cmfb/spec/cmfb/tt) |
 
 The transistor runs were made with these commands, after `make layout`:
 
