@@ -66,7 +66,7 @@ The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), sp
 | vdd current at the 20 kHz code, ADC load switching | at most 2.5 | 2.0953 | uA | tt | 2.0953 | 2.0953 | met |
 | off-leg leakage as a share of the 200 Hz code's branch current, at 70 C | at most 1 | 0.29421 | % | ss_cold temp=70 | 0.27781 | 0.29421 | met |
 | model f0 against the transistors, 200 Hz code | at least -3, at most 3 | -1.5555 | % | ff_cold | -1.5555 | -1.2569 | met |
-| model f0 against the transistors, 2 kHz code | at least -3, at most 3 | -1.005 | % | ff_hot | -1.005 | -0.84629 | met |
+| model f0 against the transistors, 2 kHz code | at least -3, at most 3 | -1.005 | % | ff_hot | -1.005 | -0.84628 | met |
 | model f0 against the transistors, 20 kHz code | at least -3, at most 3 | 2.2003 | % | ss_cold | 0.89848 | 2.2003 | met |
 | THD-limited input over integrated output noise from .noise, 20 kHz code | at least 50 | 54.489 | dB | ss_hot | 54.489 | 57.077 | met (stretch) |
 
@@ -172,7 +172,7 @@ Other targets:
 | make sweeps | fits the model at tt and runs it over code, vtune, temperature and amplitude into doc/sweeps (outside CI) |
 | make plots | draws the datasheet's plots into doc/plots from transistor runs at tt and the model sweeps (outside CI) |
 
-`make test` took 653 s on 8 cores in the last full run, from a clean clone with an empty HOME, with the whole macro drawn and extracted. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
+`make test` took 608 s on 8 cores in the last full run, from a clean clone with an empty HOME, with the whole macro drawn and extracted. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
 
 ## Layout of the repository
 
