@@ -42,6 +42,11 @@ signoff: build
 	for log in build/signoff/lulfilt/spec/model/*/command.log; do \
 	  grep -H "^f0_err_temp_worst_pct = " $$log || { echo "no f0_err_temp_worst_pct in $$log"; status=1; }; \
 	done; \
+	echo "Model against the transistors in THD at tt (goals of 3 dB that signoff cannot read, listed in signoff/pending):"; \
+	log=build/signoff/lulfilt/spec/model/tt/command.log; \
+	if grep -q "^thd_gap_60mvpp_db = " $$log && grep -q "^thd_gap_200mvpp_db = " $$log; then \
+	  grep -E "^thd_(transistor|model|gap)_[0-9]+mvpp_db = " $$log | sort -u; \
+	else echo "no THD figures in $$log"; status=1; fi; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 

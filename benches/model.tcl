@@ -268,6 +268,19 @@ echo \"dc $index $differential \$&iout\"
     return $result
 }
 
+# The filter with its source resistors and the ADC on every output
+
+proc filter_lines {} {
+    return "rinp sigp inp 10k
+rinn sign inn 10k
+xdut inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd 0 lulfilt
+xclock track trackb reset 0 adc_clock
+xadclpp lpp track trackb reset vdd 0 adc_load
+xadclpn lpn track trackb reset vdd 0 adc_load
+xadcbpp bpp track trackb reset vdd 0 adc_load
+xadcbpn bpn track trackb reset vdd 0 adc_load"
+}
+
 # f0 and node capacitance of the transistor filter at the centre of vtune
 
 proc filter_runs {temp} {
@@ -281,14 +294,7 @@ proc filter_runs {temp} {
 [pins_text]
 vsigp sigp 0 dc {vcm} ac 0.5
 vsign sign 0 dc {vcm} ac -0.5
-rinp sigp inp 10k
-rinn sign inn 10k
-xdut inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd 0 lulfilt
-xclock track trackb reset 0 adc_clock
-xadclpp lpp track trackb reset vdd 0 adc_load
-xadclpn lpn track trackb reset vdd 0 adc_load
-xadcbpp bpp track trackb reset vdd 0 adc_load
-xadcbpn bpn track trackb reset vdd 0 adc_load
+[filter_lines]
 
 * differential current into one node at a time
 ibpp 0 xdut.bp_p dc 0 ac 0
@@ -375,6 +381,72 @@ alter ilpn ac = 0
     return $result
 }
 
+# THD of the transistor filter's LP output at the 2 kHz code trimmed to 2 kHz,
+# as the thd bench measures it, for a 200 Hz tone of the given peak on each side
+
+proc transistor_thd {name peak} {
+    global folder
+    set header [header_at 27]
+    set tone [file join $folder $name.txt]
+    set text "* lulfilt transistor THD, $name
+.include $header
+.include $::env(SIGNOFF_NETLIST)
+.include [file join $::root ip lulfilt.spice]
+.include [file join $::root benches adc_load.spice]
+[pins_text]
+vsigp sigp 0 dc {vcm} ac 0.5 sin({vcm} $peak 200 0 0 0)
+vsign sign 0 dc {vcm} ac -0.5 sin({vcm} $peak 200 0 0 180)
+[filter_lines]
+
+.control
+set num_threads=1
+set numdgt=15
+[code_params 1]
+let low = -0.06
+let high = 0.06
+let step = 0
+while step lt 12
+  let middle = (low + high)/2
+  alterparam tune = \$&middle
+  reset
+  ac dec 40 100 40k
+  let bpph = 180/pi*cph(v(bpp,bpn)/v(sigp,sign))
+  meas ac fcross when bpph=0 fall=1
+  if fcross lt 2000
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+let tune = (low + high)/2
+alterparam tune = \$&tune
+reset
+echo \"tune \$&tune\"
+save lpp lpn sigp sign
+tran 1u 30m 0 2u
+let out = v(lpp) - v(lpn)
+let in = v(sigp) - v(sign)
+set wr_singlescale
+set wr_vecnames
+wrdata $tone out in
+.endc
+.end
+"
+    set output [run_deck $name $text]
+    set tune [rows $output tune 1]
+    if {[llength $tune] != 1} {
+        fail "$name: expected one trimmed vtune, got [llength $tune]"
+    }
+    if {[catch {
+        set wave [tone::read_wave $tone]
+        set result [tone::measure $wave 0.01 200 4 10000.0 50e-6]
+    } message]} {
+        fail "$name: $message"
+    }
+    return [list [lindex $tune 0 0] [dict get $result figures thd_db]]
+}
+
 # Fit the model's parameters from block and filter runs at one temperature
 
 proc fit_at {temp blocks filter law} {
@@ -400,7 +472,7 @@ proc fit_at {temp blocks filter law} {
         }
         if {[catch {
             set kq [modelfit::ratio [dict get $blocks $code gmq] $gms]
-            set range [modelfit::fit_linear_range $centre [dict get $blocks $code dc]]
+            lassign [modelfit::fit_transfer $centre [dict get $blocks $code dc]] k3 k5 limit
         } message]} {
             fail "fit of the $code code at $temp C: $message"
         }
@@ -409,7 +481,9 @@ proc fit_at {temp blocks filter law} {
         dict set params LULFILT_KQ_$suffix $kq
         # gm1 hangs on nb with gm3 and gm4, so its bias ratio is one
         dict set params LULFILT_KG_$suffix 1.0
-        dict set params LULFILT_VL_T_$suffix [expr {$range / $kelvin}]
+        dict set params LULFILT_K3_T2_$suffix [expr {$k3 * $kelvin ** 2}]
+        dict set params LULFILT_K5_T4_$suffix [expr {$k5 * $kelvin ** 4}]
+        dict set params LULFILT_VM_T [expr {$limit / $kelvin}]
         dict set params LULFILT_DCM_T_$suffix [expr {[dict get $blocks $code dcm] / $kelvin}]
         dict set params LULFILT_C_BP_$suffix [dict get $filter $code cbp]
         dict set params LULFILT_C_LP_$suffix [dict get $filter $code clp]
@@ -498,7 +572,8 @@ foreach code $codes {
     figure ib_${code}_na [expr {1e9 * [dict get $blocks $code ib]}]
     figure gm_fit_max_${code}_pct [dict get $params fit_max_pct_$code]
     figure kq_$code [dict get $params LULFILT_KQ_$suffix]
-    figure vl_${code}_mv [expr {1e3 * [dict get $params LULFILT_VL_T_$suffix] * ($corner_temp + 273.15)}]
+    figure k3_${code}_per_v2 [expr {[dict get $params LULFILT_K3_T2_$suffix] / ($corner_temp + 273.15) ** 2}]
+    figure k5_${code}_per_v4 [expr {[dict get $params LULFILT_K5_T4_$suffix] / ($corner_temp + 273.15) ** 4}]
     figure node_cm_${code}_mv [expr {1e3 * [dict get $blocks $code dcm]}]
     figure filter_cm_bp_${code}_mv [expr {1e3 * [dict get $filter $code cmbp]}]
     figure filter_cm_lp_${code}_mv [expr {1e3 * [dict get $filter $code cmlp]}]
@@ -536,3 +611,18 @@ foreach code $codes {
     figure it_rise_0c_to_70c_${code}_pct [modelfit::error_pct [lindex [dict get $law $code it] 1] [lindex [dict get $law $code it] 0]]
 }
 figure f0_err_temp_worst_pct [modelfit::worst $errors]
+
+# Model against transistors in THD at two amplitudes, 2 kHz code, tt only
+
+if {$::env(SIGNOFF_CORNER) eq "tt"} {
+    foreach mvpp {60 200} {
+        set peak [expr {0.25e-3 * $mvpp}]
+        lassign [transistor_thd thd_$mvpp $peak] tune transistor
+        if {[catch {modelrun::thd $image $folder 1 [expr {$vcm + $tune}] $vcm $corner_temp 200 [expr {2.0 * $peak}]} model_thd]} {
+            fail "model THD at $mvpp mVpp: $model_thd"
+        }
+        figure thd_transistor_${mvpp}mvpp_db $transistor
+        figure thd_model_${mvpp}mvpp_db $model_thd
+        figure thd_gap_${mvpp}mvpp_db [expr {$model_thd - $transistor}]
+    }
+}

@@ -344,5 +344,8 @@ Prediction across temperature
 
    Each figure is the worst of the six, and in every case the 20 kHz code at 0 C (signoff sim of the model bench at the five corners on the drawn macro; the two cold and the two hot corners share their runs at 0 C, 27 C and 70 C). The 200 Hz and 2 kHz codes lie within 2.4 %. The 20 kHz code's error has two parts at tt. The model fitted at 27 C already reads about 2 % high at 27 C (model_f0_20k). The block runs' Gm of that code at the centre of vtune rises 8.2 % from 27 C to 0 C (535.3 nS to 579.1 nS), and the filter's f0 7.9 %, where Ut/I_B predicts 10.9 %, since I_B of the 20 kHz code falls as it cools (70.3 nA at 0 C, 69.6 nA at 27 C). The replica current I_T of that code moves like I_B (it_rise_0c_to_70c_20k_pct -4.5 % against ib_rise -3.1 % at tt), which is why the second attempt did not help. The remaining gap is a temperature dependence of the transconductor outside Ut/I_B, which the law 1/Gm = (a + b exp(...)) with a and b proportional to T/I_B does not hold. A third attempt would fit that dependence from the block runs at 0 C and 70 C, at the cost of a model that is no longer a fit at one temperature.
 
+Large-signal transfer
+   The model's tanh transfer, with one linear range VL fitted over the block's whole DC sweep (vd to 240 mV), read the LP output's THD 6.27 dB above the transistors at 60 mVpp (-55.28 dB against -61.54 dB) and 2.82 dB above at 200 mVpp (-32.91 dB against -35.74 dB), with a 200 Hz tone at the 2 kHz code trimmed to 2 kHz (model bench at tt, which runs the transistor filter's THD as the thd bench does, on the drawn blocks). The block's transfer compresses like a tanh of VL 135 mV up to 40 mV and faster above it, so the one fitted VL (119 mV) overstates the small-signal curvature. The transfer is now i = GM (vd + k3 vd^3 + k5 vd^5), fitted by least squares to the sweep's points up to 160 mV (modelfit::fit_transfer) and held at its edge value beyond them, with k3 scaled as 1/T^2 and k5 as 1/T^4 (k3 -20.7 per V2 and k5 270 per V4 at the 2 kHz code, tt). The gaps are now 5.20 dB at 60 mVpp (-56.34 dB) and 3.00 dB at 200 mVpp (-32.73 dB), so the goal of 3 dB is still missed at 60 mVpp. The LP output's distortion at a tenth of f0 is the residue of gm1 and gm4 cancelling each other's curvature, so it rests on how far their Gm differ rather than on the curvature alone, and a better fit of one transconductor's transfer moves it by only about 1 dB. `make sweeps` with the fitted transfer reads -57.4 dB at 60 mVpp and -33.8 dB at 200 mVpp at the 2 kHz code with vtune at the input's common mode (doc/sweeps), and above 320 mVpp, where the transfer is held at its edge, -16.9 dB at 400 mVpp and -11.8 dB at 600 mVpp against -20.0 dB and -14.4 dB with the tanh, which is the clipping of the model rather than of the block.
+
 Planted faults and the model
    The planted circuit fault copied_leg (tests/faults/copied_leg.patch) makes the 20 kHz leg of the bias mirror a copy of the 2 kHz leg. Applied to a copy of the project while the bias was still simulated from its schematic, the range bench reads f0_highest of 2838 Hz at ss_hot, and the model bench at tt reads I_B of the 20 kHz code as 8.03 nA (71.7 nA unpatched) and the model's f0 of that code as 2595 Hz (21071 Hz unpatched), still within 0.5 % of the transistor filter, because the model's block runs see the same mirror (`signoff sim` of the range bench at ss_hot and of the model bench at tt on the patched copy). The other planted circuit fault, narrow_replica, reads vg_span_up of 3.6 % at tt (tune bench, same kind of run).

@@ -22,9 +22,13 @@ module lulfilt_model #(
     parameter real KG_200,
     parameter real KG_2K,
     parameter real KG_20K,
-    parameter real VL_T_200,
-    parameter real VL_T_2K,
-    parameter real VL_T_20K,
+    parameter real K3_T2_200,
+    parameter real K3_T2_2K,
+    parameter real K3_T2_20K,
+    parameter real K5_T4_200,
+    parameter real K5_T4_2K,
+    parameter real K5_T4_20K,
+    parameter real VM_T,
     parameter real DCM_T_200,
     parameter real DCM_T_2K,
     parameter real DCM_T_20K,
@@ -55,7 +59,9 @@ module lulfilt_model #(
     real gm_input = 0.0;
     real kq = 0.0;
     real kg = 0.0;
-    real vl = 1.0;
+    real k3 = 0.0;
+    real k5 = 0.0;
+    real vm = 1.0;
     real c_bp = 1.0;
     real c_lp = 1.0;
 
@@ -65,12 +71,15 @@ module lulfilt_model #(
     logic [2:0] last_code = 3'b000;
     logic tick = 1'b0;
 
-    // Transconductor current, G*VL*tanh(v/VL)
+    // Transconductor current, G*(v + k3 v^3 + k5 v^5) as fitted to the block's DC
+    // sweep, held at its value at the edge of the fitted range beyond it
     function real current(input real conductance, input real voltage);
-        if (conductance == 0.0)
-            current = 0.0;
-        else
-            current = conductance * vl * $tanh(voltage / vl);
+        real clipped;
+        begin
+            clipped = voltage > vm ? vm : (voltage < -vm ? -vm : voltage);
+            current = conductance * clipped * (1.0 + k3 * clipped * clipped
+                                               + k5 * clipped * clipped * clipped * clipped);
+        end
     endfunction
 
     // C_BP d(bp)/dt = 2 (i1(vin) - i2(bp) - i4(lp))
@@ -92,7 +101,8 @@ module lulfilt_model #(
         logic biased;
         real a_t;
         real b_t;
-        real vl_t;
+        real k3_t2;
+        real k5_t4;
         real dcm_t;
         real dcm;
         real kelvin;
@@ -108,7 +118,8 @@ module lulfilt_model #(
                     b_t = B_T_200;
                     kq = KQ_200;
                     kg = KG_200;
-                    vl_t = VL_T_200;
+                    k3_t2 = K3_T2_200;
+                    k5_t4 = K5_T4_200;
                     dcm_t = DCM_T_200;
                     c_bp = C_BP_200;
                     c_lp = C_LP_200;
@@ -120,7 +131,8 @@ module lulfilt_model #(
                     b_t = B_T_2K;
                     kq = KQ_2K;
                     kg = KG_2K;
-                    vl_t = VL_T_2K;
+                    k3_t2 = K3_T2_2K;
+                    k5_t4 = K5_T4_2K;
                     dcm_t = DCM_T_2K;
                     c_bp = C_BP_2K;
                     c_lp = C_LP_2K;
@@ -132,7 +144,8 @@ module lulfilt_model #(
                     b_t = B_T_20K;
                     kq = KQ_20K;
                     kg = KG_20K;
-                    vl_t = VL_T_20K;
+                    k3_t2 = K3_T2_20K;
+                    k5_t4 = K5_T4_20K;
                     dcm_t = DCM_T_20K;
                     c_bp = C_BP_20K;
                     c_lp = C_LP_20K;
@@ -156,7 +169,9 @@ module lulfilt_model #(
                 dcm = dcm_t * kelvin;
                 gm_input = 1.0 / (scale * kelvin * (a_t + b_t * $exp(-(vtune - vcm) / (N * thermal))));
                 gm = 1.0 / (scale * kelvin * (a_t + b_t * $exp(-(vtune - vcm - dcm) / (N * thermal))));
-                vl = vl_t * kelvin;
+                k3 = k3_t2 / (kelvin * kelvin);
+                k5 = k5_t4 / (kelvin * kelvin * kelvin * kelvin);
+                vm = VM_T * kelvin;
             end else begin
                 gm = 0.0;
                 gm_input = 0.0;

@@ -30,9 +30,13 @@ module lulfilt_model_tb;
     localparam real KG_200 = `LULFILT_KG_200;
     localparam real KG_2K = `LULFILT_KG_2K;
     localparam real KG_20K = `LULFILT_KG_20K;
-    localparam real VL_T_200 = `LULFILT_VL_T_200;
-    localparam real VL_T_2K = `LULFILT_VL_T_2K;
-    localparam real VL_T_20K = `LULFILT_VL_T_20K;
+    localparam real K3_T2_200 = `LULFILT_K3_T2_200;
+    localparam real K3_T2_2K = `LULFILT_K3_T2_2K;
+    localparam real K3_T2_20K = `LULFILT_K3_T2_20K;
+    localparam real K5_T4_200 = `LULFILT_K5_T4_200;
+    localparam real K5_T4_2K = `LULFILT_K5_T4_2K;
+    localparam real K5_T4_20K = `LULFILT_K5_T4_20K;
+    localparam real VM_T = `LULFILT_VM_T;
     localparam real DCM_T_200 = `LULFILT_DCM_T_200;
     localparam real DCM_T_2K = `LULFILT_DCM_T_2K;
     localparam real DCM_T_20K = `LULFILT_DCM_T_20K;
@@ -72,7 +76,8 @@ module lulfilt_model_tb;
         .B_T_200(B_T_200), .B_T_2K(B_T_2K), .B_T_20K(B_T_20K),
         .KQ_200(KQ_200), .KQ_2K(KQ_2K), .KQ_20K(KQ_20K),
         .KG_200(KG_200), .KG_2K(KG_2K), .KG_20K(KG_20K),
-        .VL_T_200(VL_T_200), .VL_T_2K(VL_T_2K), .VL_T_20K(VL_T_20K),
+        .K3_T2_200(K3_T2_200), .K3_T2_2K(K3_T2_2K), .K3_T2_20K(K3_T2_20K),
+        .K5_T4_200(K5_T4_200), .K5_T4_2K(K5_T4_2K), .K5_T4_20K(K5_T4_20K), .VM_T(VM_T),
         .DCM_T_200(DCM_T_200), .DCM_T_2K(DCM_T_2K), .DCM_T_20K(DCM_T_20K),
         .T_FIT(T_FIT),
         .IB_0_200(IB_0_200), .IB_0_2K(IB_0_2K), .IB_0_20K(IB_0_20K),

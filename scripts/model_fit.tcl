@@ -8,12 +8,11 @@ namespace eval modelfit {
     variable slope_low 1.0
     variable slope_high 2.5
     variable slope_margin 0.01
-    variable range_low 1e-3
-    variable range_high 10.0
+    variable transfer_limit 0.16
     variable golden_steps 60
     variable gm_points 4
     variable gm_residual_pct 2.0
-    variable range_points 5
+    variable transfer_points 4
     variable ratio_spread 0.02
     variable widen_factor 1.5
     variable widen_steps 12
@@ -281,29 +280,17 @@ proc modelfit::fit_gm {temp_c vcm data} {
     return $result
 }
 
-proc modelfit::range_error {gm voltages currents log_range} {
-    set range [expr {exp($log_range)}]
-    set total 0.0
-    foreach voltage $voltages current $currents {
-        set total [expr {$total + ($current - $gm * $range * tanh($voltage / $range)) ** 2}]
-    }
-    return $total
-}
+# Fit the large-signal transfer i = GM * (vd + k3 vd^3 + k5 vd^5) to a DC sweep
+# by least squares over the points within the limit, and check that it rises
+# over the whole of that range
 
-# Fit VL in i = GM * VL * tanh(vd / VL)
-
-proc modelfit::fit_linear_range {gm points} {
-    variable range_low
-    variable range_high
-    variable golden_steps
-    variable range_points
+proc modelfit::fit_transfer {gm points} {
+    variable transfer_limit
+    variable transfer_points
 
     set gm [number "GM" $gm]
     if {$gm <= 0} {
         fail "GM $gm S is not positive"
-    }
-    if {[llength $points] < $range_points} {
-        fail "[llength $points] points, at least $range_points are needed to fit VL"
     }
 
     # Check every point, leaving the sign of the current at vd = 0 free for the offset
@@ -321,21 +308,44 @@ proc modelfit::fit_linear_range {gm points} {
         if {$voltage != 0 && !($current * $voltage > 0)} {
             fail "point $index: current $current A at vd $voltage V does not have the sign of vd"
         }
-        lappend voltages $voltage
-        lappend currents $current
+        if {$voltage != 0 && abs($voltage) <= $transfer_limit + 1e-12} {
+            lappend voltages $voltage
+            lappend currents $current
+        }
+    }
+    if {[llength $voltages] < $transfer_points} {
+        fail "[llength $voltages] points within $transfer_limit V, at least $transfer_points are needed to fit the transfer"
     }
 
-    # Search VL on a log scale
-    set log_low [expr {log($range_low)}]
-    set log_high [expr {log($range_high)}]
-    set log_range [golden [list [namespace current]::range_error $gm $voltages $currents] \
-        $log_low $log_high $golden_steps]
-    set range [expr {exp($log_range)}]
-    if {$log_range - $log_low < 0.01 || $log_high - $log_range < 0.01} {
-        fail [format "VL ends at %.4g V, on the bound of its search (%g V to %g V)" \
-            $range $range_low $range_high]
+    # Solve the normal equations for k3 and k5 on the residual i/GM - vd
+    set s6 0.0
+    set s8 0.0
+    set s10 0.0
+    set r3 0.0
+    set r5 0.0
+    foreach voltage $voltages current $currents {
+        set residual [expr {$current / $gm - $voltage}]
+        set s6 [expr {$s6 + $voltage ** 6}]
+        set s8 [expr {$s8 + $voltage ** 8}]
+        set s10 [expr {$s10 + $voltage ** 10}]
+        set r3 [expr {$r3 + $residual * $voltage ** 3}]
+        set r5 [expr {$r5 + $residual * $voltage ** 5}]
     }
-    return $range
+    set determinant [expr {$s6 * $s10 - $s8 * $s8}]
+    if {abs($determinant) <= 1e-12 * $s6 * $s10} {
+        fail "the points do not fix both coefficients (they need two sizes of vd)"
+    }
+    set k3 [expr {($r3 * $s10 - $r5 * $s8) / $determinant}]
+    set k5 [expr {($s6 * $r5 - $s8 * $r3) / $determinant}]
+
+    # The transfer must rise over the fitted range
+    for {set step 0} {$step <= 100} {incr step} {
+        set voltage [expr {$transfer_limit * $step / 100.0}]
+        if {1.0 + 3.0 * $k3 * $voltage ** 2 + 5.0 * $k5 * $voltage ** 4 <= 0} {
+            fail [format "the fitted transfer (k3 %.4g, k5 %.4g) falls at vd %.3g V" $k3 $k5 $voltage]
+        }
+    }
+    return [list $k3 $k5 $transfer_limit]
 }
 
 # Fit I_B = I_0 + s T through bias runs at two or more temperatures, and give

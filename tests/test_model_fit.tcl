@@ -135,33 +135,57 @@ foreach {name pattern} {
         [list modelfit::read_table [file join $cases model_fit_$name.txt] {vtune gm}]]
 }
 
-# Linear range fit
+# Large-signal transfer fit
 
-proc range_points {gm range} {
-    lmap voltage {-0.3 -0.2 -0.12 -0.06 -0.02 0.0 0.02 0.06 0.12 0.2 0.3} {
-        list $voltage [expr {$gm * $range * tanh($voltage / $range)}]
+proc transfer_points {gm k3 k5} {
+    lmap voltage {-0.24 -0.2 -0.16 -0.12 -0.08 -0.04 0.0 0.04 0.08 0.12 0.16 0.2 0.24} {
+        list $voltage [expr {$gm * ($voltage + $k3 * $voltage ** 3 + $k5 * $voltage ** 5)}]
     }
 }
 
-test model_fit.range_known {
-    check_near "VL" [modelfit::fit_linear_range 20e-9 [range_points 20e-9 0.12]] 0.12 1.2e-4
+test model_fit.transfer_known {
+    # A compressing transfer like the block's: k3 -20.7 per V2, k5 270 per V4
+    lassign [modelfit::fit_transfer 58e-9 [transfer_points 58e-9 -20.7 270.0]] k3 k5 limit
+    check_near "k3" $k3 -20.7 0.01
+    check_near "k5" $k5 270.0 0.1
+    check_near "limit" $limit 0.16 0.0
 }
 
-test model_fit.range_wrong_sign {
-    set points [range_points 20e-9 0.12]
+test model_fit.transfer_expanding {
+    lassign [modelfit::fit_transfer 58e-9 [transfer_points 58e-9 5.0 -20.0]] k3 k5
+    check_near "k3" $k3 5.0 0.01
+    check_near "k5" $k5 -20.0 0.1
+}
+
+test model_fit.transfer_wrong_sign {
+    set points [transfer_points 58e-9 -20.7 270.0]
     lset points 8 1 [expr {-[lindex $points 8 1]}]
     check_error "point 9: current * does not have the sign of vd" \
-        {modelfit::fit_linear_range 20e-9 $points}
+        {modelfit::fit_transfer 58e-9 $points}
 }
 
-test model_fit.range_on_bound {
-    set points [lmap voltage {-0.02 -0.01 0.0 0.01 0.02} {list $voltage [expr {20e-9 * $voltage}]}]
-    check_error "VL ends at *bound*" {modelfit::fit_linear_range 20e-9 $points}
+test model_fit.transfer_garbled {
+    set points [transfer_points 58e-9 -20.7 270.0]
+    lset points 3 1 "2.3e-9x"
+    check_error "point 4 i \"2.3e-9x\" is not a finite number" {modelfit::fit_transfer 58e-9 $points}
 }
 
-test model_fit.range_four_points {
-    check_error "4 points, at least 5*" \
-        {modelfit::fit_linear_range 20e-9 [lrange [range_points 20e-9 0.12] 0 3]}
+test model_fit.transfer_too_few {
+    check_error "3 points within 0.16 V, at least 4*" \
+        {modelfit::fit_transfer 58e-9 {{0.04 2.3e-9} {0.08 4.1e-9} {0.12 5.3e-9} {0.2 6.4e-9}}}
+}
+
+test model_fit.transfer_one_size {
+    check_error "the points do not fix both coefficients*" \
+        {modelfit::fit_transfer 58e-9 {{-0.08 -4.1e-9} {-0.08 -4.1e-9} {0.08 4.1e-9} {0.08 4.1e-9}}}
+}
+
+test model_fit.transfer_falling {
+    # Compression strong enough that the cubic turns over inside 0.16 V
+    set points [lmap voltage {-0.12 -0.08 -0.04 0.04 0.08 0.12} {
+        list $voltage [expr {58e-9 * ($voltage - 25.0 * $voltage ** 3)}]
+    }]
+    check_error "the fitted transfer * falls at vd *" {modelfit::fit_transfer 58e-9 $points}
 }
 
 # Ratios

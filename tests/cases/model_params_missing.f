@@ -17,9 +17,13 @@
 +define+LULFILT_KQ_20K=0.97
 +define+LULFILT_KG_200=1.03
 +define+LULFILT_KG_20K=1.04
-+define+LULFILT_VL_T_200=3.33e-4
-+define+LULFILT_VL_T_2K=3.40e-4
-+define+LULFILT_VL_T_20K=3.25e-4
++define+LULFILT_K3_T2_200=-1.9e6
++define+LULFILT_K3_T2_2K=-1.9e6
++define+LULFILT_K3_T2_20K=-1.7e6
++define+LULFILT_K5_T4_200=2.2e12
++define+LULFILT_K5_T4_2K=2.2e12
++define+LULFILT_K5_T4_20K=1.9e12
++define+LULFILT_VM_T=5.3e-4
 +define+LULFILT_DCM_T_200=6.4e-6
 +define+LULFILT_DCM_T_2K=5.6e-6
 +define+LULFILT_DCM_T_20K=4.9e-6

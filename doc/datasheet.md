@@ -102,7 +102,7 @@ f0 against vtune at 0, 27 and 70 C. The lines are the model fitted at 27 C (make
 
 ![THD against amplitude](plots/thd_amplitude.png)
 
-THD of the low-pass output against the differential input amplitude, with a tone at a tenth of each code's target f0 (model, make sweeps). The model's tanh transfer overstates the distortion at small amplitude: at 60 mVpp and the 2 kHz code it reads -56.3 dB, where the transistor filter reads -61.1 dB (thd bench, tt, on the drawn macro). Use these curves for the trend with amplitude, and the transistor figure for the limit.
+THD of the low-pass output against the differential input amplitude, with a tone at a tenth of each code's target f0 (model, make sweeps). The model overstates the distortion at small amplitude: at 60 mVpp and the 2 kHz code it reads -57.4 dB with vtune at the input's common mode, where the transistor filter reads -61.1 dB (thd bench, tt, on the drawn macro). Above 320 mVpp its fitted transfer is held at the edge of the fitted range, so the 400 mVpp and 600 mVpp points show that clipping rather than the transconductor. Use these curves for the trend with amplitude, and the transistor figure for the limit.
 
 ![Common-mode loop](plots/cmfb_loop_bp.png)
 
@@ -124,7 +124,7 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 ## Model
 
-model/lulfilt_model.sv is a real-number, timed SystemVerilog model of the biquad that Icarus Verilog runs (iverilog -g2012). Each transconductor follows 1/Gm = a + b·exp(-(vtune - v_icm)/(n·Ut)), with a = A_T·T·s and b = B_T·T·s per code, where s is I_B at the fit's temperature over I_B at the run's, n for all codes, v_icm the common mode of its own inputs, and a tanh large-signal transfer. I_B of each code follows a line through the bias mirror's I_B at 0 C and 70 C. The model bench (benches/model.tcl) fits these parameters at each corner from runs of one transconductor biased from lulfilt_bias and lulfilt_vgbias, measures each node's capacitance and common-mode offset, and compares the model's f0 with the transistor filter with vtune at the input's common mode (rows model_f0_*, in the table above).
+model/lulfilt_model.sv is a real-number, timed SystemVerilog model of the biquad that Icarus Verilog runs (iverilog -g2012). Each transconductor follows 1/Gm = a + b·exp(-(vtune - v_icm)/(n·Ut)), with a = A_T·T·s and b = B_T·T·s per code, where s is I_B at the fit's temperature over I_B at the run's, n for all codes, v_icm the common mode of its own inputs, and a large-signal transfer i = Gm·(vd + k3·vd³ + k5·vd⁵) fitted to the block's DC sweep up to 160 mV and held at its edge value beyond it. I_B of each code follows a line through the bias mirror's I_B at 0 C and 70 C. The model bench (benches/model.tcl) fits these parameters at each corner from runs of one transconductor biased from lulfilt_bias and lulfilt_vgbias, measures each node's capacitance and common-mode offset, and compares the model's f0 with the transistor filter with vtune at the input's common mode (rows model_f0_*, in the table above).
 
 Fitted at 27 C and run at 0 C and 70 C, the model reads within 2.4 % of the transistor filter at the 200 Hz and 2 kHz codes, and up to 5.1 % high at the 20 kHz code at 0 C (4.6 % at tt; model bench, f0_err_temp_worst_pct, signoff sim at the five corners on the drawn macro). This misses the model's goal of 3 %, and the design notes give its cause. Fit the model at the temperature that you simulate, as the model bench does for the model_f0 rows.
 
