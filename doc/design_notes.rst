@@ -308,6 +308,9 @@ Code currents of the drawn bias at the slow and fast corners
 Area of the first floor plan
    The first floor plan came to 565.9 um by 212.8 um (120,430 um2), over the 0.12 mm2 that the plan aims for. The gaps beside the bias column and on each side of the BP-to-LP integrator were set by the straps they carry rather than by a guess, which gave 562.2 um by 212.8 um (119,640 um2, signoff's lulfilt.area_um2).
 
+Pins of the first LEF
+   Magic's plain lef write passed signoff's lef check but gave each port the first shape of its whole net, so most pins lay on local interconnect or a well deep inside the cell (inp on li1 at 169 um, vdd on the n-well), which a router cannot reach. The macro's script now writes the LEF with -hide -toplayer, which gives each pin on its top metal and covers the rest of the cell as an obstruction. The vss label sat 0.2 um inside the left edge, under the ground tie over the bias cell, and now touches the edge like the other left-hand pins.
+
 Planted netlist faults once the blocks are drawn
    The planted faults narrow_replica and copied_leg each patched a block's netlist alone. Once every row simulates the drawn blocks, such a patch moves no figure. narrow_replica now narrows the replica fingers in the layout script and the netlist alike, so LVS still matches and the span rows fail as before. copied_leg stays a slip in the netlist alone, which no longer describes the drawn bias, and signoff/lulfilt_macro.toml holds it as a fault that LVS of lulfilt_bias must catch, beside mirror_finger, a finger of the nbq copy drawn on the nb line.
 

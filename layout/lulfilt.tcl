@@ -310,7 +310,7 @@ proc draw_top {} {
 
     # Label the macro's pins on its edges
     foreach port {iref code0 code1 code2 vdd vss} {
-        set edge($port) [list m2 {*}[at xbias lulfilt_bias $port]]
+        set edge($port) [list m2 0.1 [lindex [at xbias lulfilt_bias $port] 1]]
     }
     set index 0
     foreach port {inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd vss} {
@@ -326,6 +326,6 @@ draw_top
 unset drawonly
 write_cell lulfilt
 
-# Write the macro's abstract
-lef write lulfilt.lef
+# Write the macro's abstract, its pins on their top layer and the rest hidden
+lef write lulfilt.lef -hide -toplayer
 quit -noprompt

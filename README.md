@@ -65,9 +65,9 @@ The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), sp
 | supply ramp to both nodes within 10 mV of vcm, 200 Hz code | at most 20 | 0.10001 | ms | ss_hot | 0.062836 | 0.10001 | met |
 | vdd current at the 20 kHz code, ADC load switching | at most 2.5 | 2.0953 | uA | tt | 2.0953 | 2.0953 | met |
 | off-leg leakage as a share of the 200 Hz code's branch current, at 70 C | at most 1 | 0.29421 | % | ss_cold temp=70 | 0.27781 | 0.29421 | met |
-| model f0 against the transistors, 200 Hz code | at least -3, at most 3 | -1.5555 | % | ff_cold | -1.5555 | -1.2569 | met |
-| model f0 against the transistors, 2 kHz code | at least -3, at most 3 | -1.005 | % | ff_hot | -1.005 | -0.84628 | met |
-| model f0 against the transistors, 20 kHz code | at least -3, at most 3 | 2.2003 | % | ss_cold | 0.89848 | 2.2003 | met |
+| model f0 against the transistors, 200 Hz code | at least -3, at most 3 | -1.5551 | % | ff_cold | -1.5551 | -1.2567 | met |
+| model f0 against the transistors, 2 kHz code | at least -3, at most 3 | -1.0049 | % | ff_hot | -1.0049 | -0.84592 | met |
+| model f0 against the transistors, 20 kHz code | at least -3, at most 3 | 2.2005 | % | ss_cold | 0.89861 | 2.2005 | met |
 | THD-limited input over integrated output noise from .noise, 20 kHz code | at least 50 | 54.489 | dB | ss_hot | 54.489 | 57.077 | met (stretch) |
 
 Copied unchanged from /tmp/ciroot/main/build/signoff/lulfilt/spec/table.md by scripts/splice_table.tcl.
@@ -110,7 +110,7 @@ The whole filter is drawn as one macro, lulfilt, 562.2 um by 212.8 um (119,640 u
 
 ![Layout of the lulfilt macro](doc/layout.png)
 
-`make layout` draws every cell with Magic from the kit's device generators and writes build/layout/CELL.gds for each drawn cell and build/layout/lulfilt.lef for the macro. Each block has its own script in layout/ (lulfilt_integrator.tcl draws lulfilt_ota and lulfilt_integrator), layout/draw.tcl holds the drawing procedures that they share, and layout/lulfilt.tcl places the blocks and draws the wiring between them with explicit straps. Neither the GDS nor the LEF is committed. signoff/lulfilt_macro.toml runs DRC (Magic and KLayout), LVS and extraction on every drawn cell and checks the LEF against the macro's layout.
+`make layout` draws every cell with Magic from the kit's device generators and writes build/layout/CELL.gds for each drawn cell and build/layout/lulfilt.lef for the macro. The LEF gives each pin on its top layer at the edge and covers the rest of the cell as an obstruction. Each block has its own script in layout/ (lulfilt_integrator.tcl draws lulfilt_ota and lulfilt_integrator), layout/draw.tcl holds the drawing procedures that they share, and layout/lulfilt.tcl places the blocks and draws the wiring between them with explicit straps. Neither the GDS nor the LEF is committed. signoff/lulfilt_macro.toml runs DRC (Magic and KLayout), LVS and extraction on every drawn cell and checks the LEF against the macro's layout.
 
 | Cell | Size | Area (signoff) |
 |---|---|---|
@@ -131,8 +131,8 @@ Every pin is at the macro's edge. Positions are the centre of the pin in um from
 | vss | left | metal2, 1 um | y = 160.0 |
 | vdd | left | metal2, 1 um | y = 165.7 |
 | vtune | top | metal3 | x = 140.6 |
-| bpp, bpn | top | metal3 | x = 214.7, 228.7 |
-| lpp, lpn | top | metal3 | x = 243.5, 257.5 |
+| bpp, bpn | top | metal3 | x = 214.6, 228.6 |
+| lpp, lpn | top | metal3 | x = 243.3, 257.3 |
 | inp, inn | top | metal3 | x = 274.1, 275.3 |
 
 Every matched device is written in its schematic finger by finger as it is drawn, and each block keeps its dummies and its own taps. The transconductor is placed in six rows inside a p-tap ring on vss, with the PMOS row in its own n-well and n-tap ring on vdd:
@@ -172,7 +172,7 @@ Other targets:
 | make sweeps | fits the model at tt and runs it over code, vtune, temperature and amplitude into doc/sweeps (outside CI) |
 | make plots | draws the datasheet's plots into doc/plots from transistor runs at tt and the model sweeps (outside CI) |
 
-`make test` took 608 s on 8 cores in the last full run, from a clean clone with an empty HOME, with the whole macro drawn and extracted. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
+`make test` took 663 s on 8 cores in the last full run, from a clean clone with an empty HOME, with the whole macro drawn and extracted. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
 
 ## Layout of the repository
 

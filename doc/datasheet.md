@@ -11,7 +11,7 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 - 2.10 uA from vdd at the 20 kHz code (tt), 1.62 V to 1.98 V, 0 C to 70 C
 - low-pass gain and Q independent of the driver's common mode, which is the filter's common-mode reference
 - buffered outputs that settle into a 2 pF switched sampling capacitor at 10 kS/s
-- a drawn and LVS-clean core (one transconductor with its common-mode feedback and MIM pair), which every figure below simulates extracted
+- one drawn macro of 562.2 um by 212.8 um (0.1196 mm2) with its GDS and LEF, DRC and LVS clean, whose flat extraction every figure below simulates
 - a real-number SystemVerilog model, fitted from block runs at each corner, for long records
 
 ## Block diagram
@@ -51,44 +51,47 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 
 ## Electrical characteristics
 
-Every figure below comes from the whole run of `make test` made before the rest of the filter was drawn, with only the core extracted (signoff run of signoff/lulfilt.toml and signoff/lulfilt_integrator.toml, from a clean clone). The README's results table holds the last whole run, on the drawn macro. Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted" means that all four transconductors and both integrators are simulated from the extraction of the drawn core (capacitance only), while the bias mirror, the Vg bias, the input average, the buffers and the wiring between blocks are schematics. Every output is loaded with the ADC model (2 pF switched at 10 kS/s) and every input is fed through 10 kOhm.
+Every figure below comes from the last whole run of `make test` on a clean clone (commit dbc2fd4, signoff run of signoff/lulfilt.toml, signoff/lulfilt_integrator.toml and signoff/lulfilt_macro.toml). Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted macro" means that the whole filter is simulated from one flat extraction (capacitance only) of the drawn macro. The cmfb bench builds its own copy of the biquad to open its loops, from the extracted blocks, and the core row simulates the drawn integrator alone. Every output is loaded with the ADC model (2 pF switched at 10 kS/s) and every input is fed through 10 kOhm.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| LP passband gain, 200 Hz code | vtune trimmed to f0 = 200 Hz | -0.167 dB | 0.023 dB | 0.195 dB | ±0.5 dB | trim | extracted |
-| LP passband gain, 2 kHz code | vtune trimmed to f0 = 2 kHz | -0.132 dB | 0.009 dB | 0.135 dB | ±0.5 dB | trim | extracted |
-| LP passband gain, 20 kHz code | vtune trimmed to f0 = 20 kHz | -0.174 dB | -0.074 dB | -0.001 dB | ±0.5 dB | trim | extracted |
-| LP passband gain, 200 Hz code, mismatch | 20 seeds at tt | -0.185 dB | 0.023 dB | 0.334 dB | ±0.5 dB | trim | extracted |
-| LP passband gain, 2 kHz code, mismatch | 20 seeds at tt | -0.222 dB | 0.009 dB | 0.328 dB | ±0.5 dB | trim | extracted |
-| LP passband gain, 20 kHz code, mismatch | 20 seeds at tt | -0.248 dB | -0.074 dB | 0.202 dB | ±0.5 dB | trim | extracted |
-| LP gain change with the input's common mode | input common mode 5 mV up or down, vtune held, tt | -0.017 dB | | 0.017 dB | none | trim | extracted |
-| Q, 200 Hz code | trimmed | 0.987 | 0.999 | 1.006 | 0.9 to 1.1 | trim | extracted |
-| Q, 2 kHz code | trimmed | 0.993 | 1.001 | 1.007 | 0.9 to 1.1 | trim | extracted |
-| Q, 20 kHz code | trimmed | 1.014 | 1.022 | 1.033 | 0.9 to 1.1 | trim | extracted |
-| Q, 200 Hz code, mismatch | 20 seeds at tt | 0.963 | 0.999 | 1.040 | 0.9 to 1.1 | trim | extracted |
-| Q, 2 kHz code, mismatch | 20 seeds at tt | 0.967 | 1.001 | 1.043 | 0.9 to 1.1 | trim | extracted |
-| Q, 20 kHz code, mismatch | 20 seeds at tt | 0.990 | 1.022 | 1.056 | 0.9 to 1.1 | trim | extracted |
-| Lowest f0 | 200 Hz code, vtune 60 mV below the input's common mode | 32.0 Hz | 47.2 Hz | 67.3 Hz | at most 200 Hz | range | extracted |
-| Highest f0 | 20 kHz code, vtune 60 mV above the input's common mode | 24.79 kHz | 29.03 kHz | 32.79 kHz | at least 20 kHz | range | extracted |
-| f0 rise at the top of vtune | 2 kHz code, against vtune at the input's common mode | 55.4 % | 56.9 % | 57.6 % | at least 15 % | tune | extracted |
-| f0 fall at the bottom of vtune | 2 kHz code, against vtune at the input's common mode | 65.7 % | 70.9 % | 74.4 % | at least 15 % | tune | extracted |
-| THD, LP output | 60 mVpp differential at 200 Hz, 2 kHz code, trimmed | -68.6 dB | -61.7 dB | -55.8 dB | at most -40 dB | thd | extracted |
-| LP gain in transient | same tone, from the ADC samples | -0.099 dB | 0.042 dB | 0.165 dB | ±0.5 dB | thd | extracted |
-| LP gain after power-up and each code step | tone at f0/10 of the 200 Hz, 2 kHz and 20 kHz codes, tt only | -0.021 dB | | 0.091 dB | ±0.5 dB | walk | extracted |
-| Common-mode phase margin, BP node | 200 Hz, 2 kHz and 20 kHz codes | 68.8 deg (20 kHz) | 71.1 deg (20 kHz) | 84.4 deg (200 Hz) | at least 45 deg | cmfb | extracted |
-| Common-mode phase margin, LP node | 200 Hz, 2 kHz and 20 kHz codes | 83.5 deg (20 kHz) | 84.2 deg (20 kHz) | 88.3 deg (200 Hz) | at least 45 deg | cmfb | extracted |
-| Common-mode phase margin of the drawn integrator alone | least of the three codes | 82.2 deg | 82.8 deg | 83.5 deg | at least 45 deg | core | extracted (whole cell) |
-| Start-up | supply ramp to both nodes within 10 mV of the input's common mode, 200 Hz code | 0.063 ms | 0.089 ms | 0.100 ms | at most 20 ms | startup | extracted |
-| Supply current | 20 kHz code, ADC load switching, tt only | | 2.10 uA | | at most 2.5 uA | supply | extracted |
-| Off-leg leakage | share of the 200 Hz code's branch current, every code low, 70 C | 0.50 % | 0.56 % | 0.64 % | at most 1 % | leak | extracted |
-| Dynamic range | 20 kHz code, THD-limited input over output noise from .noise | 54.4 dB | 55.4 dB | 57.0 dB | at least 50 dB (stretch) | dr | extracted, noise estimated |
-| Model f0 error, 200 Hz code | model against transistors, vtune at the input's common mode | -1.59 % | -1.42 % | -1.26 % | ±3 % | model | model |
-| Model f0 error, 2 kHz code | as above | -1.04 % | -0.95 % | -0.90 % | ±3 % | model | model |
-| Model f0 error, 20 kHz code | as above | 0.91 % | 1.39 % | 1.83 % | ±3 % | model | model |
+| LP passband gain, 200 Hz code | vtune trimmed to f0 = 200 Hz | -0.158 dB | 0.020 dB | 0.161 dB | ±0.5 dB | trim | extracted macro |
+| LP passband gain, 2 kHz code | vtune trimmed to f0 = 2 kHz | -0.133 dB | 0.007 dB | 0.130 dB | ±0.5 dB | trim | extracted macro |
+| LP passband gain, 2 kHz code, macro row | as above, signoff/lulfilt_macro.toml | -0.133 dB | 0.007 dB | 0.130 dB | ±0.5 dB | macro | extracted macro |
+| LP passband gain, 20 kHz code | vtune trimmed to f0 = 20 kHz | -0.171 dB | -0.077 dB | -0.028 dB | ±0.5 dB | trim | extracted macro |
+| LP passband gain, 200 Hz code, mismatch | 20 seeds at tt | -0.329 dB | 0.020 dB | 0.239 dB | ±0.5 dB | trim | extracted macro |
+| LP passband gain, 2 kHz code, mismatch | 20 seeds at tt | -0.355 dB | 0.007 dB | 0.192 dB | ±0.5 dB | trim | extracted macro |
+| LP passband gain, 20 kHz code, mismatch | 20 seeds at tt | -0.359 dB | -0.077 dB | 0.092 dB | ±0.5 dB | trim | extracted macro |
+| LP gain change with the input's common mode | input common mode 5 mV up or down, vtune held, tt | -0.017 dB | | 0.017 dB | none | trim | extracted macro |
+| Q, 200 Hz code | trimmed | 0.993 | 1.000 | 1.002 | 0.9 to 1.1 | trim | extracted macro |
+| Q, 2 kHz code | trimmed | 0.995 | 1.002 | 1.008 | 0.9 to 1.1 | trim | extracted macro |
+| Q, 20 kHz code | trimmed | 1.007 | 1.021 | 1.039 | 0.9 to 1.1 | trim | extracted macro |
+| Q, 200 Hz code, mismatch | 20 seeds at tt | 0.965 | 1.000 | 1.044 | 0.9 to 1.1 | trim | extracted macro |
+| Q, 2 kHz code, mismatch | 20 seeds at tt | 0.970 | 1.002 | 1.046 | 0.9 to 1.1 | trim | extracted macro |
+| Q, 20 kHz code, mismatch | 20 seeds at tt | 0.993 | 1.021 | 1.058 | 0.9 to 1.1 | trim | extracted macro |
+| Lowest f0 | 200 Hz code, vtune 60 mV below the input's common mode | 36.2 Hz | 46.5 Hz | 59.0 Hz | at most 200 Hz | range | extracted macro |
+| Highest f0 | 20 kHz code, vtune 60 mV above the input's common mode | 23.92 kHz | 28.60 kHz | 32.72 kHz | at least 20 kHz | range | extracted macro |
+| f0 rise at the top of vtune | 2 kHz code, against vtune at the input's common mode | 55.3 % | 56.9 % | 57.8 % | at least 15 % | tune | extracted macro |
+| f0 fall at the bottom of vtune | 2 kHz code, against vtune at the input's common mode | 65.7 % | 70.9 % | 74.4 % | at least 15 % | tune | extracted macro |
+| THD, LP output | 60 mVpp differential at 200 Hz, 2 kHz code, trimmed | -68.8 dB | -61.1 dB | -55.6 dB | at most -40 dB | thd | extracted macro |
+| LP gain in transient | same tone, from the ADC samples | -0.099 dB | 0.040 dB | 0.161 dB | ±0.5 dB | thd | extracted macro |
+| LP gain after power-up and each code step | tone at f0/10 of the 200 Hz, 2 kHz and 20 kHz codes, tt only | -0.019 dB | | 0.091 dB | ±0.5 dB | walk | extracted macro |
+| Common-mode phase margin, BP node | 200 Hz, 2 kHz and 20 kHz codes | 68.8 deg (20 kHz) | 71.1 deg (20 kHz) | 84.3 deg (200 Hz) | at least 45 deg | cmfb | extracted blocks |
+| Common-mode phase margin, LP node | 200 Hz, 2 kHz and 20 kHz codes | 83.6 deg (20 kHz) | 84.1 deg (20 kHz) | 88.3 deg (200 Hz) | at least 45 deg | cmfb | extracted blocks |
+| Common-mode phase margin of the drawn integrator alone | least of the three codes | 82.1 deg | 82.7 deg | 83.3 deg | at least 45 deg | core | extracted integrator |
+| Start-up | supply ramp to both nodes within 10 mV of the input's common mode, 200 Hz code | 0.063 ms | 0.090 ms | 0.100 ms | at most 20 ms | startup | extracted macro |
+| Supply current | 20 kHz code, ADC load switching, tt only | | 2.10 uA | | at most 2.5 uA | supply | extracted macro |
+| Off-leg leakage | share of the 200 Hz code's branch current, every code low, 70 C | 0.28 % | 0.28 % | 0.29 % | at most 1 % | leak | extracted macro |
+| Dynamic range | 20 kHz code, THD-limited input over output noise from .noise | 54.5 dB | 55.5 dB | 57.1 dB | at least 50 dB (stretch) | dr | extracted macro, noise estimated |
+| Model f0 error, 200 Hz code | model against transistors, vtune at the input's common mode | -1.56 % | -1.41 % | -1.26 % | ±3 % | model | model |
+| Model f0 error, 2 kHz code | as above | -1.01 % | -0.93 % | -0.85 % | ±3 % | model | model |
+| Model f0 error, 20 kHz code | as above | 0.90 % | 1.52 % | 2.20 % | ±3 % | model | model |
+| Model f0 error across temperature | fitted at 27 C, run at 0 C and 70 C, worst of the three codes | 4.24 % | 4.64 % | 5.12 % | ±3 % (goal, missed) | model | model |
+| Model THD against the transistors | 2 kHz code, 200 Hz tone, trimmed, tt; model less transistors | 3.00 dB (200 mVpp) | | 5.20 dB (60 mVpp) | ±3 dB (goal, missed at 60 mVpp) | model | model |
 
-The output noise in the dynamic range row is an estimate from ngspice's .noise analysis of the filter. ngspice has no periodic noise analysis and its devices are silent in transient, so noise folded by the ADC's sampling is not in that figure. The input average's poly resistors are silent in ngspice's .noise too. Their noise reaches each input at about 0.7 nV per root hertz against the 10 kOhm source's 12.9 nV, so the figure leaves out less than 0.01 dB.
+The output noise in the dynamic range row is an estimate from ngspice's .noise analysis of the filter. ngspice has no periodic noise analysis and its devices are silent in transient, so noise folded by the ADC's sampling is not in that figure. The input average's poly resistors are silent in ngspice's .noise too. Their noise reaches each input at about 0.8 nV per root hertz against the 10 kOhm source's 12.9 nV, so the figure leaves out less than 0.01 dB.
 
-Over 100 further mismatch seeds at tt (seed 7), the LP gain has a sigma of 0.169, 0.173 and 0.134 dB at the 200 Hz, 2 kHz and 20 kHz codes, and no sample lies outside ±0.5 dB (trim bench, extracted core).
+Over 100 further mismatch seeds at tt (seed 11, trim bench on the drawn macro), the LP gain has a sigma of 0.206, 0.210 and 0.162 dB at the 200 Hz, 2 kHz and 20 kHz codes, and one sample of the 100 lies outside ±0.5 dB at each code (-0.62, -0.64 and -0.55 dB, the same sample). The LP node's common-mode offset sets most of that spread (sigma 1.37 mV at the 200 Hz code, 0.13 dB per mV). An earlier draw with seed 7 on the drawn core alone gave 0.169, 0.173 and 0.134 dB with no sample outside.
 
 ## Typical curves
 
@@ -110,7 +113,7 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 ## Application information
 
-**Input common mode.** Each transconductor's Gm follows the common mode of its own inputs. The filter's nodes follow the input's common mode, so the low-pass gain and Q do not: moving the input's common mode 5 mV either way with vtune held changes the low-pass gain by at most 0.017 dB (trim bench, tt, every code). f0 follows vtune less the input's common mode, by -1.35 % per mV at the 2 kHz code (tune bench, tt, vtune at the input's common mode). Drive vtune from the same level that sets your current-sense amplifier's common mode. A trim made with the amplifier connected absorbs its static offset. The span of vtune covers the corners with the amplifier's common mode up to 5 mV off vtune's reference: with 5 mV in the worse direction the 200 Hz code still reaches 70.5 Hz at ff_cold and the 20 kHz code 24.4 kHz at ss_hot (range bench).
+**Input common mode.** Each transconductor's Gm follows the common mode of its own inputs. The filter's nodes follow the input's common mode, so the low-pass gain and Q do not: moving the input's common mode 5 mV either way with vtune held changes the low-pass gain by at most 0.017 dB (trim bench, tt, every code, on the drawn macro). f0 follows vtune less the input's common mode, by -1.34 % per mV at the 2 kHz code (tune bench, tt, vtune at the input's common mode, input common mode 5 mV up and down on the drawn macro: 2050 Hz and 2347 Hz). Drive vtune from the same level that sets your current-sense amplifier's common mode. A trim made with the amplifier connected absorbs its static offset. The span of vtune covers the corners with the amplifier's common mode up to 5 mV off vtune's reference: with 5 mV in the worse direction the 200 Hz code still reaches 66.4 Hz and the 20 kHz code 23.5 kHz, both at ff_hot (range bench on the drawn macro at ff_hot, ss_hot and ff_cold).
 
 **Codes.** Drive exactly one code pin high. With every code pin low the filter is unbiased and its nodes drift. With two pins high their bias legs add, so code0 with code1 gives about 1.07 times the 2 kHz code's current (legs of 1 and 14 units). You can change the code while the filter runs. The walk bench powers up at the 200 Hz code, changes to 2 kHz at 65 ms and to 20 kHz at 80 ms, and the low-pass gain of a tone at f0/10 of each code is within 0.1 dB of 0 dB after each change (0.091 dB at the 200 Hz code, walk bench, tt, on the drawn macro).
 
@@ -144,6 +147,19 @@ The whole filter is one macro, lulfilt, 562.2 um by 212.8 um (119,640 um2), draw
 | lulfilt_average | 38.7 um by 54.6 um | 2,110 um2 |
 | lulfilt | 562.2 um by 212.8 um | 119,640 um2 |
 
+Every pin is at the macro's edge. Positions are the centre of the pin in um from the macro's lower left corner, as the LEF (build/layout/lulfilt.lef) gives them.
+
+| Pin | Edge | Layer | Position |
+|---|---|---|---|
+| iref | left | metal2 | y = 4.0 |
+| code2, code1, code0 | left | metal2 | y = 131.5, 134.5, 137.5 |
+| vss | left | metal2, 1 um | y = 160.0 |
+| vdd | left | metal2, 1 um | y = 165.7 |
+| vtune | top | metal3 | x = 140.6 |
+| bpp, bpn | top | metal3 | x = 214.6, 228.6 |
+| lpp, lpn | top | metal3 | x = 243.3, 257.3 |
+| inp, inn | top | metal3 | x = 274.1, 275.3 |
+
 ## Rows not met
 
-Every row of the specification is met on the extracted macro at every corner and over the 20 fixed mismatch seeds, and the macro's own row (LP gain on the drawn filter) is met at every corner (signoff/lulfilt_macro.toml, last whole run of `make test`). The figures in the tables above come from the run before the macro was drawn, as their run names say. The bound of 0.25 dB on the LP gain's change with the input's common mode is held by the project's own check in `make test`, because signoff's goals read only the rows' figures. The model's goal of 3 % across temperature is missed (5.1 % at worst, see Model) and stands in signoff/pending.
+Every row of the specification is met on the extracted macro at every corner and over the 20 fixed mismatch seeds, and the macro's own row (LP gain on the drawn filter) is met at every corner. The bound of 0.25 dB on the LP gain's change with the input's common mode is held by the project's own check in `make test`, because signoff's goals read only the rows' figures. The model's two goals are missed: 3 % across temperature (5.1 % at worst) and 3 dB on THD against the transistors (5.2 dB at 60 mVpp). Both stand in signoff/pending with their figures, and the design notes give their causes.
