@@ -172,7 +172,7 @@ Other targets:
 | make sweeps | fits the model at tt and runs it over code, vtune, temperature and amplitude into doc/sweeps (outside CI) |
 | make plots | draws the datasheet's plots into doc/plots from transistor runs at tt and the model sweeps (outside CI) |
 
-`make test` took 663 s on 8 cores in the last full run, from a clean clone with an empty HOME, with the whole macro drawn and extracted. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
+`make test` took 592 s on 8 cores in the last full run, from a clean clone with an empty HOME, with the whole macro drawn and extracted. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
 
 ## Layout of the repository
 
