@@ -312,7 +312,7 @@ Pins of the first LEF
    Magic's plain lef write passed signoff's lef check but gave each port the first shape of its whole net, so most pins lay on local interconnect or a well deep inside the cell (inp on li1 at 169 um, vdd on the n-well), which a router cannot reach. The macro's script now writes the LEF with -hide -toplayer, which gives each pin on its top metal and covers the rest of the cell as an obstruction. The vss label sat 0.2 um inside the left edge, under the ground tie over the bias cell, and now touches the edge like the other left-hand pins.
 
 Planted netlist faults once the blocks are drawn
-   The planted faults narrow_replica and copied_leg each patched a block's netlist alone. Once every row simulates the drawn blocks, such a patch moves no figure. narrow_replica now narrows the replica fingers in the layout script and the netlist alike, so LVS still matches and the span rows fail as before. copied_leg stays a slip in the netlist alone, which no longer describes the drawn bias, and signoff/lulfilt_macro.toml holds it as a fault that LVS of lulfilt_bias must catch, beside mirror_finger, a finger of the nbq copy drawn on the nb line.
+   The planted faults narrow_replica and copied_leg each patched a block's netlist alone. Once every row simulates the drawn blocks, such a patch moves no figure. narrow_replica now narrows the replica fingers in the layout script and the netlist alike, so LVS still matches and the span rows fail as before. copied_leg stays a slip in the netlist alone, which no longer describes the drawn bias, and signoff/lulfilt_macro.toml holds it as a fault that LVS of lulfilt_bias must catch, beside mirror_finger, a finger of the nbq copy drawn on the nb line. With narrow_replica applied, the model bench at ss_hot stopped on an unparsed line, because ngspice printed "Note: Starting dynamic gmin stepping" inside one of its gm rows (signoff sim of the model bench at ss_hot on the patched copy), so neither circuit fault now shows a figure of the model moving. That item stands in signoff/pending.
 
 Model
 -----
