@@ -7,7 +7,9 @@ set codes {200 2k 20k}
 set targets {200 2000 20000}
 set vcm 0.55
 set tunes {-0.04 -0.03 -0.02 -0.01 0 0.01 0.02 0.03 0.04}
-set differentials {-0.24 -0.2 -0.16 -0.12 -0.08 -0.04 0.04 0.08 0.12 0.16 0.2 0.24}
+# DC sweeps at five vtune settings, because the curvature follows the degeneration's share
+set sweep_tunes {-0.04 -0.02 0 0.02 0.04}
+set differentials {0.02 0.04 0.06 0.08 0.1 0.12}
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -65,19 +67,22 @@ proc header_at {temp} {
     return $path
 }
 
-# Run one deck and keep its log
+# Run one deck and keep its output and its messages apart, because ngspice
+# writes notes to stderr unbuffered and they can land inside a buffered
+# figure line when both streams share one file
 
 proc run_deck {name text} {
     global folder
     set deck [file join $folder $name.spice]
     set log [file join $folder $name.log]
+    set messages [file join $folder $name.err]
     write_text $deck $text
     note "running $name"
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on $name (see $log): [lindex [split $message \n] 0]"
+    if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
+        fail "ngspice failed on $name (see $log and $messages): [lindex [split $message \n] 0]"
     }
     set output [read_text $log]
-    foreach line [split $output \n] {
+    foreach line [concat [split $output \n] [split [read_text $messages] \n]] {
         if {[regexp -nocase {^\s*(error|.*fatal)} $line]} {
             fail "$name: $line"
         }
@@ -85,25 +90,11 @@ proc run_deck {name text} {
     return $output
 }
 
-# Take the numbers of every line that starts with a key
+# Take the numbers of every figure line that starts with a key
 
 proc rows {output key width} {
-    set result {}
-    foreach line [split $output \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] ne $key} {
-            continue
-        }
-        set values [lrange $fields 1 end]
-        if {[llength $values] != $width} {
-            fail "unparsed line \"$line\""
-        }
-        foreach value $values {
-            if {![string is double -strict $value] || !(abs($value) < Inf)} {
-                fail "unparsed line \"$line\""
-            }
-        }
-        lappend result $values
+    if {[catch {modelrun::figure_rows $output $key $width} result]} {
+        fail $result
     }
     return $result
 }
@@ -139,10 +130,11 @@ rcode2 code2drive code2 1k
 "
 }
 
-# Gm of the transconductor on each bias line against vtune
+# Gm of the transconductor on each bias line against vtune, and its DC transfer
+# where the model is fitted
 
-proc block_runs {temp} {
-    global codes tunes differentials
+proc block_runs {temp transfer} {
+    global codes tunes sweep_tunes differentials
     set header [header_at $temp]
     set text "* lulfilt transconductor block runs at $temp C
 .include $header
@@ -202,13 +194,19 @@ echo \"it $index \$&it\"
 let dcm = (v(outpcm) + v(outncm))/2 - v(vcm)
 echo \"cm $index \$&dcm\"
 "
-        foreach differential $differentials {
-            append text "alterparam vd = $differential
+        if {$transfer} {
+            foreach tune $sweep_tunes {
+                append text "alterparam tune = $tune\n"
+                foreach differential $differentials {
+                    append text "alterparam vd = $differential
 reset
 op
 let iout = (i(voutpnb) - i(voutnnb))/2
-echo \"dc $index $differential \$&iout\"
+echo \"dc $index $tune $differential \$&iout\"
 "
+                }
+            }
+            append text "alterparam tune = 0\nalterparam vd = 0\n"
         }
         incr index
     }
@@ -223,7 +221,6 @@ echo \"dc $index $differential \$&iout\"
     foreach code $codes {
         set gms {}
         set gmqs {}
-        set currents {}
         set bias {}
         foreach row [rows $output gm 4] {
             lassign $row at tune gm gmq
@@ -232,10 +229,11 @@ echo \"dc $index $differential \$&iout\"
                 lappend gmqs $gmq
             }
         }
-        foreach row [rows $output dc 3] {
-            lassign $row at differential current
+        set sweeps [dict create]
+        foreach row [rows $output dc 4] {
+            lassign $row at tune differential current
             if {$at == $index} {
-                lappend currents [list $differential $current]
+                dict lappend sweeps $tune [list $differential $current]
             }
         }
         foreach row [rows $output ib 2] {
@@ -258,11 +256,23 @@ echo \"dc $index $differential \$&iout\"
                 lappend offsets $offset
             }
         }
-        if {[llength $gms] != [llength $tunes] || [llength $currents] != [llength $differentials]
-                || [llength $bias] != 1 || [llength $replica] != 1 || [llength $offsets] != 1} {
+        if {[llength $gms] != [llength $tunes] || [llength $bias] != 1 || [llength $replica] != 1
+                || [llength $offsets] != 1} {
             fail "block run at $temp C: missing figures for the $code code"
         }
-        dict set result $code [dict create gm $gms gmq $gmqs dc $currents ib [lindex $bias 0] it [lindex $replica 0] dcm [lindex $offsets 0]]
+        if {$transfer} {
+            if {[dict size $sweeps] != [llength $sweep_tunes]} {
+                fail "block run at $temp C: DC sweeps at [dict size $sweeps] vtune settings for the $code code, expected [llength $sweep_tunes]"
+            }
+            dict for {tune points} $sweeps {
+                if {[llength $points] != [llength $differentials]} {
+                    fail "block run at $temp C: [llength $points] DC points at vtune offset $tune for the $code code"
+                }
+            }
+        } elseif {[dict size $sweeps] != 0} {
+            fail "block run at $temp C: DC sweeps that were not asked for"
+        }
+        dict set result $code [dict create gm $gms gmq $gmqs dc $sweeps ib [lindex $bias 0] it [lindex $replica 0] dcm [lindex $offsets 0]]
         incr index
     }
     return $result
@@ -447,11 +457,15 @@ wrdata $tone out in
     return [list [lindex $tune 0 0] [dict get $result figures thd_db]]
 }
 
-# Fit the model's parameters from block and filter runs at one temperature
+# Fit the model's parameters from block and filter runs at one temperature, with
+# rho from the block runs at every temperature
 
-proc fit_at {temp blocks filter law} {
+proc fit_at {temp runs law} {
     global codes vcm
+    set blocks [dict get $runs $temp blocks]
+    set filter [dict get $runs $temp filter]
     set kelvin [expr {$temp + 273.15}]
+    set thermal [expr {1.380649e-23 * $kelvin / 1.602176634e-19}]
     set data [dict create]
     foreach code $codes {
         dict set data $code [dict get $blocks $code gm]
@@ -459,20 +473,53 @@ proc fit_at {temp blocks filter law} {
     if {[catch {modelfit::fit_gm $temp $vcm $data} fit]} {
         fail "Gm fit at $temp C: $fit"
     }
-    set params [dict create LULFILT_N [dict get $fit n] LULFILT_T_FIT $temp]
+    set n [dict get $fit n]
+    set params [dict create LULFILT_N $n LULFILT_T_FIT $temp]
     foreach code $codes {
         set suffix [string toupper $code]
+        set a [dict get $fit $code a]
+        set b [dict get $fit $code b]
         set gms {}
-        set centre {}
+        set by_tune [dict create]
         foreach pair [dict get $blocks $code gm] {
             lappend gms [lindex $pair 1]
-            if {abs([lindex $pair 0] - $vcm) < 1e-6} {
-                set centre [lindex $pair 1]
-            }
+            dict set by_tune [format %.4f [expr {[lindex $pair 0] - $vcm}]] [lindex $pair 1]
         }
         if {[catch {
             set kq [modelfit::ratio [dict get $blocks $code gmq] $gms]
-            lassign [modelfit::fit_transfer $centre [dict get $blocks $code dc]] k3 k5 limit
+
+            # Fit the transfer at each vtune, then its curvature against the followers' share
+            set cubic {}
+            set quintic {}
+            dict for {tune points} [dict get $blocks $code dc] {
+                set key [format %.4f $tune]
+                if {![dict exists $by_tune $key]} {
+                    error "no Gm at vtune offset $tune"
+                }
+                lassign [modelfit::fit_transfer [dict get $by_tune $key] $points] k3 k5 limit
+                set share [expr {$a / ($a + $b * exp(-$tune / ($n * $thermal)))}]
+                lappend cubic [list $share [expr {$k3 * $kelvin ** 2}]]
+                lappend quintic [list $share [expr {$k5 * $kelvin ** 4}]]
+            }
+            lassign [modelfit::quadratic $cubic] k3_t2 k3_s_t2 k3_ss_t2
+            lassign [modelfit::quadratic $quintic] k5_t4 k5_s_t4 k5_ss_t4
+
+            # Take rho from the transconductor's Gm at the centre of vtune at every temperature
+            lassign [dict get $law $code ib] ib_0 ib_70
+            set residual_points {}
+            foreach run_temp {0 27 70} {
+                set centre ""
+                foreach pair [dict get $runs $run_temp blocks $code gm] {
+                    if {abs([lindex $pair 0] - $vcm) < 1e-6} {
+                        set centre [lindex $pair 1]
+                    }
+                }
+                if {$centre eq ""} {
+                    error "no Gm at the centre of vtune at $run_temp C"
+                }
+                lappend residual_points [list $run_temp $centre [expr {$ib_0 + ($ib_70 - $ib_0) * $run_temp / 70.0}]]
+            }
+            lassign [modelfit::gm_residual $residual_points $temp] rho_0 rho_27 rho_70
         } message]} {
             fail "fit of the $code code at $temp C: $message"
         }
@@ -481,14 +528,24 @@ proc fit_at {temp blocks filter law} {
         dict set params LULFILT_KQ_$suffix $kq
         # gm1 hangs on nb with gm3 and gm4, so its bias ratio is one
         dict set params LULFILT_KG_$suffix 1.0
-        dict set params LULFILT_K3_T2_$suffix [expr {$k3 * $kelvin ** 2}]
-        dict set params LULFILT_K5_T4_$suffix [expr {$k5 * $kelvin ** 4}]
+        dict set params LULFILT_K3_T2_$suffix $k3_t2
+        dict set params LULFILT_K3_S_T2_$suffix $k3_s_t2
+        dict set params LULFILT_K3_SS_T2_$suffix $k3_ss_t2
+        dict set params LULFILT_K5_T4_$suffix $k5_t4
+        dict set params LULFILT_K5_S_T4_$suffix $k5_s_t4
+        dict set params LULFILT_K5_SS_T4_$suffix $k5_ss_t4
         dict set params LULFILT_VM_T [expr {$limit / $kelvin}]
         dict set params LULFILT_DCM_T_$suffix [expr {[dict get $blocks $code dcm] / $kelvin}]
         dict set params LULFILT_C_BP_$suffix [dict get $filter $code cbp]
         dict set params LULFILT_C_LP_$suffix [dict get $filter $code clp]
-        dict set params LULFILT_IB_0_$suffix [lindex [dict get $law $code ib] 0]
-        dict set params LULFILT_IB_70_$suffix [lindex [dict get $law $code ib] 1]
+        dict set params LULFILT_IB_0_$suffix $ib_0
+        dict set params LULFILT_IB_70_$suffix $ib_70
+        dict set params LULFILT_RHO_0_$suffix $rho_0
+        dict set params LULFILT_RHO_27_$suffix $rho_27
+        dict set params LULFILT_RHO_70_$suffix $rho_70
+        set centre_share [expr {$a / ($a + $b)}]
+        dict set params k3_centre_$code [expr {($k3_t2 + $k3_s_t2 * $centre_share + $k3_ss_t2 * $centre_share ** 2) / $kelvin ** 2}]
+        dict set params k5_centre_$code [expr {($k5_t4 + $k5_s_t4 * $centre_share + $k5_ss_t4 * $centre_share ** 2) / $kelvin ** 4}]
         dict set params fit_max_pct_$code [dict get $fit $code max_pct]
     }
     return $params
@@ -526,22 +583,22 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Block and filter runs at 0 C, 27 C and 70 C, the corner's own among them
+# Block and filter runs at 0 C, 27 C and 70 C, the corner's own among them, with
+# the DC sweeps only where the model is fitted
 
 note "corner $::env(SIGNOFF_CORNER), $corner_temp C, vdd $vdd V"
-set runs [dict create]
 foreach temp {0 27 70} {
-    dict set runs $temp [dict create blocks [block_runs $temp] filter [filter_runs $temp]]
-}
-if {$corner_temp ni {0 27 70}} {
-    foreach temp {0 27 70} {
-        if {$corner_temp == $temp} {
-            set corner_temp $temp
-        }
+    if {$corner_temp == $temp} {
+        set corner_temp $temp
     }
 }
-if {![dict exists $runs $corner_temp]} {
-    dict set runs $corner_temp [dict create blocks [block_runs $corner_temp] filter [filter_runs $corner_temp]]
+if {$corner_temp ni {0 27 70}} {
+    fail "the corner's temperature $corner_temp C is none of 0 C, 27 C and 70 C, at which rho is taken"
+}
+set runs [dict create]
+foreach temp {0 27 70} {
+    set transfer [expr {$temp == 27 || $temp == $corner_temp}]
+    dict set runs $temp [dict create blocks [block_runs $temp $transfer] filter [filter_runs $temp]]
 }
 
 # I_B of each code against temperature, from the bias mirror in the block runs,
@@ -563,7 +620,7 @@ foreach code $codes {
 # Fit at the corner's temperature
 set blocks [dict get $runs $corner_temp blocks]
 set filter [dict get $runs $corner_temp filter]
-set params [fit_at $corner_temp $blocks $filter $law]
+set params [fit_at $corner_temp $runs $law]
 set image [build_model model_$corner_temp $params]
 set model [model_f0 $image $params 0 $corner_temp]
 
@@ -572,8 +629,10 @@ foreach code $codes {
     figure ib_${code}_na [expr {1e9 * [dict get $blocks $code ib]}]
     figure gm_fit_max_${code}_pct [dict get $params fit_max_pct_$code]
     figure kq_$code [dict get $params LULFILT_KQ_$suffix]
-    figure k3_${code}_per_v2 [expr {[dict get $params LULFILT_K3_T2_$suffix] / ($corner_temp + 273.15) ** 2}]
-    figure k5_${code}_per_v4 [expr {[dict get $params LULFILT_K5_T4_$suffix] / ($corner_temp + 273.15) ** 4}]
+    figure k3_${code}_per_v2 [dict get $params k3_centre_$code]
+    figure k5_${code}_per_v4 [dict get $params k5_centre_$code]
+    figure rho_0c_$code [dict get $params LULFILT_RHO_0_$suffix]
+    figure rho_70c_$code [dict get $params LULFILT_RHO_70_$suffix]
     figure node_cm_${code}_mv [expr {1e3 * [dict get $blocks $code dcm]}]
     figure filter_cm_bp_${code}_mv [expr {1e3 * [dict get $filter $code cmbp]}]
     figure filter_cm_lp_${code}_mv [expr {1e3 * [dict get $filter $code cmlp]}]
@@ -594,7 +653,7 @@ if {$corner_temp == 27} {
     set warm_params $params
     set warm_image $image
 } else {
-    set warm_params [fit_at 27 [dict get $runs 27 blocks] [dict get $runs 27 filter] $law]
+    set warm_params [fit_at 27 $runs $law]
     set warm_image [build_model model_27 $warm_params]
 }
 set errors {}

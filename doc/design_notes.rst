@@ -312,7 +312,7 @@ Pins of the first LEF
    Magic's plain lef write passed signoff's lef check but gave each port the first shape of its whole net, so most pins lay on local interconnect or a well deep inside the cell (inp on li1 at 169 um, vdd on the n-well), which a router cannot reach. The macro's script now writes the LEF with -hide -toplayer, which gives each pin on its top metal and covers the rest of the cell as an obstruction. The vss label sat 0.2 um inside the left edge, under the ground tie over the bias cell, and now touches the edge like the other left-hand pins.
 
 Planted netlist faults once the blocks are drawn
-   The planted faults narrow_replica and copied_leg each patched a block's netlist alone. Once every row simulates the drawn blocks, such a patch moves no figure. narrow_replica now narrows the replica fingers in the layout script and the netlist alike, so LVS still matches and the span rows fail as before. copied_leg stays a slip in the netlist alone, which no longer describes the drawn bias, and signoff/lulfilt_macro.toml holds it as a fault that LVS of lulfilt_bias must catch, beside mirror_finger, a finger of the nbq copy drawn on the nb line. With narrow_replica applied, the model bench at ss_hot stopped on an unparsed line, because ngspice printed "Note: Starting dynamic gmin stepping" inside one of its gm rows (signoff sim of the model bench at ss_hot on the patched copy), so neither circuit fault now shows a figure of the model moving. That item stands in signoff/pending.
+   The planted faults narrow_replica and copied_leg each patched a block's netlist alone. Once every row simulates the drawn blocks, such a patch moves no figure. narrow_replica now narrows the replica fingers in the layout script and the netlist alike, so LVS still matches and the span rows fail as before. copied_leg stays a slip in the netlist alone, which no longer describes the drawn bias, and signoff/lulfilt_macro.toml holds it as a fault that LVS of lulfilt_bias must catch, beside mirror_finger, a finger of the nbq copy drawn on the nb line. With narrow_replica applied, the model bench at ss_hot stopped on an unparsed line, because ngspice printed "Note: Starting dynamic gmin stepping" inside one of its gm rows (signoff sim of the model bench at ss_hot on the patched copy), so neither circuit fault showed a figure of the model moving. The fault lp_tail_on_nbq, below, now does.
 
 Model
 -----
@@ -347,8 +347,32 @@ Prediction across temperature
 
    Each figure is the worst of the six, and in every case the 20 kHz code at 0 C (signoff sim of the model bench at the five corners on the drawn macro; the two cold and the two hot corners share their runs at 0 C, 27 C and 70 C). The 200 Hz and 2 kHz codes lie within 2.4 %. The 20 kHz code's error has two parts at tt. The model fitted at 27 C already reads about 2 % high at 27 C (model_f0_20k). The block runs' Gm of that code at the centre of vtune rises 8.2 % from 27 C to 0 C (535.3 nS to 579.1 nS), and the filter's f0 7.9 %, where Ut/I_B predicts 10.9 %, since I_B of the 20 kHz code falls as it cools (70.3 nA at 0 C, 69.6 nA at 27 C). The replica current I_T of that code moves like I_B (it_rise_0c_to_70c_20k_pct -4.5 % against ib_rise -3.1 % at tt), which is why the second attempt did not help. The remaining gap is a temperature dependence of the transconductor outside Ut/I_B, which the law 1/Gm = (a + b exp(...)) with a and b proportional to T/I_B does not hold. A third attempt would fit that dependence from the block runs at 0 C and 70 C, at the cost of a model that is no longer a fit at one temperature.
 
+   A third attempt kept I_B(T) in a and b and added rho(T), the part of the transconductor's Gm against temperature that T/I_B leaves out. The model bench takes it from its own block runs at 0 C, 27 C and 70 C as rho = Gm·T/I_B at the centre of vtune, relative to its value at the fit's temperature (modelfit::gm_residual), and the model carries it as a quadratic through those three temperatures. The filter runs at 0 C and 70 C stay outside the fit. At the 20 kHz code and tt, rho is 0.973 at 0 C and 1.023 at 70 C, the 2.7 % that Ut/I_B overstates on cooling. The worst of the six errors is now:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - tt
+        - ss (ss_cold, ss_hot)
+        - ff (ff_cold, ff_hot)
+      * - 3. I_B(T) in a and b, rho(T) from the block runs
+        - -2.85 %
+        - -2.90 %
+        - -2.81 %
+
+   The worst is now the 200 Hz code at 70 C in every case (model bench at tt, ss_cold and ff_cold, signoff sim on the drawn macro; the hot corners share the cold corners' runs at 0 C, 27 C and 70 C), of which -1.4 % is the 27 C fit's own error at that code (model_f0_200). The 20 kHz code at 0 C reads 1.77 %, 1.98 % and 1.62 %. The 3 % bound is met with about 0.1 % to spare, so it is held by a row of signoff/lulfilt.toml (model_f0_temp) at every corner.
+
 Large-signal transfer
    The model's tanh transfer, with one linear range VL fitted over the block's whole DC sweep (vd to 240 mV), read the LP output's THD 6.27 dB above the transistors at 60 mVpp (-55.28 dB against -61.54 dB) and 2.82 dB above at 200 mVpp (-32.91 dB against -35.74 dB), with a 200 Hz tone at the 2 kHz code trimmed to 2 kHz (model bench at tt, which runs the transistor filter's THD as the thd bench does, on the drawn blocks). The block's transfer compresses like a tanh of VL 135 mV up to 40 mV and faster above it, so the one fitted VL (119 mV) overstates the small-signal curvature. The transfer is now i = GM (vd + k3 vd^3 + k5 vd^5), fitted by least squares to the sweep's points up to 160 mV (modelfit::fit_transfer) and held at its edge value beyond them, with k3 scaled as 1/T^2 and k5 as 1/T^4 (k3 -20.7 per V2 and k5 270 per V4 at the 2 kHz code, tt). The gaps are now 5.20 dB at 60 mVpp (-56.34 dB) and 3.00 dB at 200 mVpp (-32.73 dB), so the goal of 3 dB is still missed at 60 mVpp. The LP output's distortion at a tenth of f0 is the residue of gm1 and gm4 cancelling each other's curvature, so it rests on how far their Gm differ rather than on the curvature alone, and a better fit of one transconductor's transfer moves it by only about 1 dB. `make sweeps` with the fitted transfer reads -57.4 dB at 60 mVpp and -33.8 dB at 200 mVpp at the 2 kHz code with vtune at the input's common mode (doc/sweeps), and above 320 mVpp, where the transfer is held at its edge, -16.9 dB at 400 mVpp and -11.8 dB at 600 mVpp against -20.0 dB and -14.4 dB with the tanh, which is the clipping of the model rather than of the block.
 
+   The third attempt follows the cause rather than the fit. The Kaiser transconductor's curvature is set by the share of its degeneration in 1/Gm: with the followers in weak inversion, i = I_B·sinh(x)/(r' + cosh(x)) with x = vd/(2·n·Ut) and r' the degeneration's share over the followers', whose cubic term changes sign near r' = 2. DC sweeps of the block show this at the 2 kHz code (a copy of the model bench's block deck at tt, run once in ngspice at six vtune settings): the compression at vd = 20 mV is -0.4 % at the centre of vtune, none at the 7.3 mV below the centre where the thd run trims the 2 kHz code, and +0.8 % (expansion) 20 mV below the centre. The model held k3 at its centre value, about -21 per V2, where the trimmed transconductor has almost none, and so read 5 dB too much distortion. The model bench now fits k3 and k5 at each of the five settings and the model takes each as a quadratic in s = a/(a + b·exp(-(vtune - v_icm)/(n·Ut))), the followers' share of 1/Gm, evaluated for each transconductor at its own input common mode (modelfit::quadratic). The fitted range is 120 mV, because at ss_cold a fifth-order fit to 160 mV at vtune = vcm + 40 mV, where the transfer compresses hardest, turned over at 109 mV and stopped the model bench. The gaps are now 1.98 dB at 60 mVpp (-59.57 dB against -61.54 dB) and -0.65 dB at 200 mVpp (-36.39 dB against -35.74 dB), within 3 dB at both (model bench at tt, signoff sim on the drawn macro), and rows model_thd_60mvpp and model_thd_200mvpp hold them. Beyond 240 mVpp the model's transfer is held at its 120 mV edge, so its sweep above that amplitude shows the model clipping, not the block.
+
 Planted faults and the model
    The planted circuit fault copied_leg (tests/faults/copied_leg.patch) makes the 20 kHz leg of the bias mirror a copy of the 2 kHz leg. Applied to a copy of the project while the bias was still simulated from its schematic, the range bench reads f0_highest of 2838 Hz at ss_hot, and the model bench at tt reads I_B of the 20 kHz code as 8.03 nA (71.7 nA unpatched) and the model's f0 of that code as 2595 Hz (21071 Hz unpatched), still within 0.5 % of the transistor filter, because the model's block runs see the same mirror (`signoff sim` of the range bench at ss_hot and of the model bench at tt on the patched copy). The other planted circuit fault, narrow_replica, reads vg_span_up of 3.6 % at tt (tune bench, same kind of run).
+
+   The circuit fault lp_tail_on_nbq (tests/faults/lp_tail_on_nbq.patch) enters the BP-to-LP integrator's tails on nbq, the damping transconductor's line, in the top-level netlist. That integrator's Gm then runs at the nbq copy's current, and the transistor filter's f0 falls by about 2.3 %, while the model, fitted from one transconductor on nb, does not move. On a patched copy the model bench at tt reads f0_err_20k_pct 3.83 % (1.52 % unpatched), 1.35 % at 2 kHz and 0.80 % at 200 Hz (signoff sim of the model bench at tt), so the fault fails model_f0_20k. The model bench reads the top-level netlist rather than the macro's extraction, because it builds its filter from the extracted blocks, which is why a netlist slip reaches it. LVS of the macro catches the same slip.
+
+Note inside a figure line
+   The model bench at ss_hot on the narrow_replica copy stopped on the line "gm ... Note: Starting dynamic gmin stepping" (the design note above). ngspice writes its figures to stdout, which is buffered when it goes to a file, and its convergence notes to stderr, which is not. With both streams sent to one file, a note can land in the middle of a figure line. The bench now writes stdout and stderr to files of their own, takes its figures from stdout alone, and passes over every line that does not start with a figure's key (modelrun::figure_rows, with tests on a record with notes and warnings between its figure lines and on a garbled line, which must fail).
+

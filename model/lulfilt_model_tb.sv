@@ -33,9 +33,21 @@ module lulfilt_model_tb;
     localparam real K3_T2_200 = `LULFILT_K3_T2_200;
     localparam real K3_T2_2K = `LULFILT_K3_T2_2K;
     localparam real K3_T2_20K = `LULFILT_K3_T2_20K;
+    localparam real K3_S_T2_200 = `LULFILT_K3_S_T2_200;
+    localparam real K3_S_T2_2K = `LULFILT_K3_S_T2_2K;
+    localparam real K3_S_T2_20K = `LULFILT_K3_S_T2_20K;
+    localparam real K3_SS_T2_200 = `LULFILT_K3_SS_T2_200;
+    localparam real K3_SS_T2_2K = `LULFILT_K3_SS_T2_2K;
+    localparam real K3_SS_T2_20K = `LULFILT_K3_SS_T2_20K;
     localparam real K5_T4_200 = `LULFILT_K5_T4_200;
     localparam real K5_T4_2K = `LULFILT_K5_T4_2K;
     localparam real K5_T4_20K = `LULFILT_K5_T4_20K;
+    localparam real K5_S_T4_200 = `LULFILT_K5_S_T4_200;
+    localparam real K5_S_T4_2K = `LULFILT_K5_S_T4_2K;
+    localparam real K5_S_T4_20K = `LULFILT_K5_S_T4_20K;
+    localparam real K5_SS_T4_200 = `LULFILT_K5_SS_T4_200;
+    localparam real K5_SS_T4_2K = `LULFILT_K5_SS_T4_2K;
+    localparam real K5_SS_T4_20K = `LULFILT_K5_SS_T4_20K;
     localparam real VM_T = `LULFILT_VM_T;
     localparam real DCM_T_200 = `LULFILT_DCM_T_200;
     localparam real DCM_T_2K = `LULFILT_DCM_T_2K;
@@ -47,6 +59,15 @@ module lulfilt_model_tb;
     localparam real IB_70_200 = `LULFILT_IB_70_200;
     localparam real IB_70_2K = `LULFILT_IB_70_2K;
     localparam real IB_70_20K = `LULFILT_IB_70_20K;
+    localparam real RHO_0_200 = `LULFILT_RHO_0_200;
+    localparam real RHO_0_2K = `LULFILT_RHO_0_2K;
+    localparam real RHO_0_20K = `LULFILT_RHO_0_20K;
+    localparam real RHO_27_200 = `LULFILT_RHO_27_200;
+    localparam real RHO_27_2K = `LULFILT_RHO_27_2K;
+    localparam real RHO_27_20K = `LULFILT_RHO_27_20K;
+    localparam real RHO_70_200 = `LULFILT_RHO_70_200;
+    localparam real RHO_70_2K = `LULFILT_RHO_70_2K;
+    localparam real RHO_70_20K = `LULFILT_RHO_70_20K;
 
     // Check mode settings
     localparam integer CHECK_STEPS = 500;
@@ -77,11 +98,18 @@ module lulfilt_model_tb;
         .KQ_200(KQ_200), .KQ_2K(KQ_2K), .KQ_20K(KQ_20K),
         .KG_200(KG_200), .KG_2K(KG_2K), .KG_20K(KG_20K),
         .K3_T2_200(K3_T2_200), .K3_T2_2K(K3_T2_2K), .K3_T2_20K(K3_T2_20K),
-        .K5_T4_200(K5_T4_200), .K5_T4_2K(K5_T4_2K), .K5_T4_20K(K5_T4_20K), .VM_T(VM_T),
+        .K3_S_T2_200(K3_S_T2_200), .K3_S_T2_2K(K3_S_T2_2K), .K3_S_T2_20K(K3_S_T2_20K),
+        .K3_SS_T2_200(K3_SS_T2_200), .K3_SS_T2_2K(K3_SS_T2_2K), .K3_SS_T2_20K(K3_SS_T2_20K),
+        .K5_T4_200(K5_T4_200), .K5_T4_2K(K5_T4_2K), .K5_T4_20K(K5_T4_20K),
+        .K5_S_T4_200(K5_S_T4_200), .K5_S_T4_2K(K5_S_T4_2K), .K5_S_T4_20K(K5_S_T4_20K),
+        .K5_SS_T4_200(K5_SS_T4_200), .K5_SS_T4_2K(K5_SS_T4_2K), .K5_SS_T4_20K(K5_SS_T4_20K), .VM_T(VM_T),
         .DCM_T_200(DCM_T_200), .DCM_T_2K(DCM_T_2K), .DCM_T_20K(DCM_T_20K),
         .T_FIT(T_FIT),
         .IB_0_200(IB_0_200), .IB_0_2K(IB_0_2K), .IB_0_20K(IB_0_20K),
-        .IB_70_200(IB_70_200), .IB_70_2K(IB_70_2K), .IB_70_20K(IB_70_20K)
+        .IB_70_200(IB_70_200), .IB_70_2K(IB_70_2K), .IB_70_20K(IB_70_20K),
+        .RHO_0_200(RHO_0_200), .RHO_0_2K(RHO_0_2K), .RHO_0_20K(RHO_0_20K),
+        .RHO_27_200(RHO_27_200), .RHO_27_2K(RHO_27_2K), .RHO_27_20K(RHO_27_20K),
+        .RHO_70_200(RHO_70_200), .RHO_70_2K(RHO_70_2K), .RHO_70_20K(RHO_70_20K)
     ) model (
         .vin(vin), .code(code), .vtune(vtune), .vcm(vcm), .temp_c(temp_c), .step(step),
         .lp(lp), .bp(bp)
@@ -137,14 +165,24 @@ module lulfilt_model_tb;
         table_dcm = (index == 0 ? DCM_T_200 : index == 1 ? DCM_T_2K : DCM_T_20K) * (celsius + ZERO_CELSIUS);
     endfunction
 
+    // Gm at the run's temperature, with I_B on its line from 0 C to 70 C and rho on its
+    // quadratic through 0 C, 27 C and 70 C
     function real formula_gm(input integer index, input real offset, input real celsius);
         real kelvin;
         real thermal;
+        real ib_0, ib_70, rho_0, rho_27, rho_70, rho, scale;
         begin
             kelvin = celsius + ZERO_CELSIUS;
             thermal = BOLTZMANN * kelvin / CHARGE;
-            formula_gm = 1.0 / (table_a_t(index) * kelvin
-                                + table_b_t(index) * kelvin * $exp(-offset / (N * thermal)));
+            ib_0 = index == 0 ? IB_0_200 : index == 1 ? IB_0_2K : IB_0_20K;
+            ib_70 = index == 0 ? IB_70_200 : index == 1 ? IB_70_2K : IB_70_20K;
+            rho_0 = index == 0 ? RHO_0_200 : index == 1 ? RHO_0_2K : RHO_0_20K;
+            rho_27 = index == 0 ? RHO_27_200 : index == 1 ? RHO_27_2K : RHO_27_20K;
+            rho_70 = index == 0 ? RHO_70_200 : index == 1 ? RHO_70_2K : RHO_70_20K;
+            rho = celsius == 0.0 ? rho_0 : celsius == 27.0 ? rho_27 : celsius == 70.0 ? rho_70 : 0.0;
+            scale = (ib_0 + (ib_70 - ib_0) * T_FIT / 70.0) / (ib_0 + (ib_70 - ib_0) * celsius / 70.0);
+            formula_gm = rho / (scale * (table_a_t(index) * kelvin
+                                         + table_b_t(index) * kelvin * $exp(-offset / (N * thermal))));
         end
     endfunction
 
@@ -329,6 +367,7 @@ module lulfilt_model_tb;
             for (index = 0; index < 3; index = index + 1)
                 check_case(index, 0.0, 27.0);
             check_case(1, 0.03, 70.0);
+            check_case(2, -0.02, 0.0);
             check_hold(3'b000, "no code");
             check_hold(3'b011, "code 011");
             $display("check: %0d passed, %0d failed", passed, failed);

@@ -8,7 +8,7 @@ namespace eval modelfit {
     variable slope_low 1.0
     variable slope_high 2.5
     variable slope_margin 0.01
-    variable transfer_limit 0.16
+    variable transfer_limit 0.12
     variable golden_steps 60
     variable gm_points 4
     variable gm_residual_pct 2.0
@@ -394,6 +394,119 @@ proc modelfit::bias_law {points} {
             fail [format "the bias line gives %.4g A at %g C, which is not positive" $current $temp]
         }
         lappend result $current
+    }
+    return $result
+}
+
+# Fit y = c0 + c1 x + c2 x^2 by least squares through three or more points
+
+proc modelfit::quadratic {points} {
+    if {[llength $points] < 3} {
+        fail "[llength $points] points, at least 3 are needed for a quadratic"
+    }
+    set xs {}
+    set ys {}
+    set index 0
+    foreach point $points {
+        incr index
+        if {[llength $point] != 2} {
+            fail "point $index: expected x and y, got \"$point\""
+        }
+        lappend xs [number "point $index x" [lindex $point 0]]
+        lappend ys [number "point $index y" [lindex $point 1]]
+    }
+
+    # Centre and scale x, so the normal equations stay well conditioned
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    if {$high - $low <= 1e-12 * max(abs($low), abs($high), 1e-300)} {
+        fail "the points share one x, which fixes no quadratic"
+    }
+    set centre [expr {($low + $high) / 2.0}]
+    set half [expr {($high - $low) / 2.0}]
+
+    # Build and solve the 3 by 3 normal equations by elimination with pivoting
+    set matrix {{0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0}}
+    foreach x $xs y $ys {
+        set u [expr {($x - $centre) / $half}]
+        set powers [list 1.0 $u [expr {$u * $u}]]
+        for {set row 0} {$row < 3} {incr row} {
+            for {set column 0} {$column < 3} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column]
+                    + [lindex $powers $row] * [lindex $powers $column]}]
+            }
+            lset matrix $row 3 [expr {[lindex $matrix $row 3] + [lindex $powers $row] * $y}]
+        }
+    }
+    for {set pivot 0} {$pivot < 3} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < 3} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) <= 1e-12 * [llength $xs]} {
+            fail "the points take fewer than three distinct x, which fix no quadratic"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row < 3} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column < 4} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column]
+                    - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set d0 [expr {[lindex $matrix 0 3] / [lindex $matrix 0 0]}]
+    set d1 [expr {[lindex $matrix 1 3] / [lindex $matrix 1 1]}]
+    set d2 [expr {[lindex $matrix 2 3] / [lindex $matrix 2 2]}]
+
+    # Return to the unscaled x
+    set c2 [expr {$d2 / ($half * $half)}]
+    set c1 [expr {$d1 / $half - 2.0 * $c2 * $centre}]
+    set c0 [expr {$d0 - $d1 * $centre / $half + $d2 * $centre * $centre / ($half * $half)}]
+    return [list $c0 $c1 $c2]
+}
+
+# Give the part of Gm against temperature that T/I_B leaves out, rho = Gm T/I_B,
+# at each point {temp Gm I_B}, relative to its value at the fit temperature
+
+proc modelfit::gm_residual {points fit_temp} {
+    set fit_temp [number "fit temperature" $fit_temp]
+    set values [dict create]
+    set index 0
+    foreach point $points {
+        incr index
+        if {[llength $point] != 3} {
+            fail "Gm point $index: expected a temperature, Gm and I_B, got \"$point\""
+        }
+        lassign $point temp_text gm_text ib_text
+        set temp [number "Gm point $index temperature" $temp_text]
+        set gm [number "Gm point $index Gm" $gm_text]
+        set ib [number "Gm point $index I_B" $ib_text]
+        if {$gm <= 0 || $ib <= 0} {
+            fail "Gm point $index: Gm $gm S and I_B $ib A must both be positive"
+        }
+        if {$temp + 273.15 <= 0} {
+            fail "Gm point $index: $temp C is below absolute zero"
+        }
+        if {[dict exists $values $temp]} {
+            fail "Gm point $index: $temp C is given twice"
+        }
+        dict set values $temp [expr {$gm * ($temp + 273.15) / $ib}]
+    }
+    if {![dict exists $values $fit_temp]} {
+        fail "no Gm point at the fit temperature $fit_temp C"
+    }
+    set reference [dict get $values $fit_temp]
+    set result {}
+    dict for {temp value} $values {
+        lappend result [expr {$value / $reference}]
     }
     return $result
 }

@@ -15,6 +15,31 @@ proc modelrun::fail {message} {
     return -code error -errorcode {MODELRUN FAIL} $message
 }
 
+# Take the numbers of the figure lines that start with a key. Other lines, the
+# simulator's notes and warnings among them, are passed over, but a line that
+# starts with the key and does not parse fails.
+
+proc modelrun::figure_rows {output key width} {
+    set result {}
+    foreach line [split $output \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $key} {
+            continue
+        }
+        set values [lrange $fields 1 end]
+        if {[llength $values] != $width} {
+            fail "unparsed line \"$line\""
+        }
+        foreach value $values {
+            if {[tone::parse_number $value] eq ""} {
+                fail "unparsed line \"$line\""
+            }
+        }
+        lappend result $values
+    }
+    return $result
+}
+
 # Write the parameters as an iverilog command file
 
 proc modelrun::write_params {path params} {

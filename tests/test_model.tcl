@@ -119,7 +119,7 @@ test model.check {
     }
     check_equal "check lines" [expr {[llength $lines] - 1}] $count
     foreach pattern {"*200 Hz code*LP gain at DC*" "*2 kHz code*BP phase at f0*" "*20 kHz code*BP gain at f0*"
-                     "*+ 30 mV, 70 C*model f0*" "no code*" "code 011*"} {
+                     "*+ 30 mV, 70 C*model f0*" "*- 20 mV, 0 C*model f0*" "no code*" "code 011*"} {
         if {[lsearch -glob $lines "pass  $pattern"] < 0} {
             error "no check \"$pattern\" in the output"
         }
@@ -131,7 +131,7 @@ test model.check_fails_on_fault {
     set channel [open $model]
     set text [read $channel]
     close $channel
-    set correct {lp_slope = 2.0 * current(gm, bp_voltage) / c_lp;}
+    set correct {lp_slope = 2.0 * current(gm, k3, k5, bp_voltage) / c_lp;}
     if {[string first $correct $text] < 0} {
         error "the LP integrator line is not in $model"
     }

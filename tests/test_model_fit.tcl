@@ -148,7 +148,7 @@ test model_fit.transfer_known {
     lassign [modelfit::fit_transfer 58e-9 [transfer_points 58e-9 -20.7 270.0]] k3 k5 limit
     check_near "k3" $k3 -20.7 0.01
     check_near "k5" $k5 270.0 0.1
-    check_near "limit" $limit 0.16 0.0
+    check_near "limit" $limit 0.12 0.0
 }
 
 test model_fit.transfer_expanding {
@@ -171,7 +171,7 @@ test model_fit.transfer_garbled {
 }
 
 test model_fit.transfer_too_few {
-    check_error "3 points within 0.16 V, at least 4*" \
+    check_error "3 points within 0.12 V, at least 4*" \
         {modelfit::fit_transfer 58e-9 {{0.04 2.3e-9} {0.08 4.1e-9} {0.12 5.3e-9} {0.2 6.4e-9}}}
 }
 
@@ -181,7 +181,7 @@ test model_fit.transfer_one_size {
 }
 
 test model_fit.transfer_falling {
-    # Compression strong enough that the cubic turns over inside 0.16 V
+    # Compression strong enough that the cubic turns over inside 0.12 V
     set points [lmap voltage {-0.12 -0.08 -0.04 0.04 0.08 0.12} {
         list $voltage [expr {58e-9 * ($voltage - 25.0 * $voltage ** 3)}]
     }]
@@ -325,6 +325,87 @@ test model_fit.bias_law_errors {
         {modelfit::bias_law {{0 7e-9} {70 -7e-9}}}
     check_error "the bias points span less than 1 C" \
         {modelfit::bias_law {{27 7e-9} {27.5 7.1e-9}}}
+}
+
+# Curvature against the followers' share
+
+test model_fit.quadratic_known {
+    # Points on k3 T^2 = -4e6 + 9e6 s - 7e6 s^2, shares as the block runs give them
+    set points [lmap share {0.27 0.42 0.57 0.72 0.83} {
+        list $share [expr {-4e6 + 9e6 * $share - 7e6 * $share ** 2}]
+    }]
+    lassign [modelfit::quadratic $points] c0 c1 c2
+    check_near "c0" $c0 -4e6 1.0
+    check_near "c1" $c1 9e6 1.0
+    check_near "c2" $c2 -7e6 1.0
+}
+
+test model_fit.quadratic_order {
+    # The same points in reverse give the same fit, and a sign flip of one term shows
+    set points [lmap share {0.83 0.72 0.57 0.42 0.27} {
+        list $share [expr {2.0 - 3.0 * $share + 0.5 * $share ** 2}]
+    }]
+    lassign [modelfit::quadratic $points] c0 c1 c2
+    check_near "c0" $c0 2.0 1e-9
+    check_near "c1" $c1 -3.0 1e-9
+    check_near "c2" $c2 0.5 1e-9
+}
+
+test model_fit.quadratic_least_squares {
+    # Errors of +0.1 at x = 1 and -0.1 at x = 3 about y = 1 + 2 x tilt the line to
+    # 1.04 + 1.98 x and add no curvature, as numpy's polyfit also gives
+    lassign [modelfit::quadratic {{0 1.0} {1 3.1} {2 5.0} {3 6.9} {4 9.0}}] c0 c1 c2
+    check_near "c0" $c0 1.04 1e-9
+    check_near "c1" $c1 1.98 1e-9
+    check_near "c2" $c2 0.0 1e-9
+}
+
+test model_fit.quadratic_errors {
+    check_error "2 points, at least 3 are needed for a quadratic" {modelfit::quadratic {{0 1} {1 2}}}
+    check_error "point 2 y \"abc\" is not a finite number" {modelfit::quadratic {{0 1} {1 abc} {2 3}}}
+    check_error "point 3: expected x and y*" {modelfit::quadratic {{0 1} {1 2} {2}}}
+    check_error "the points take fewer than three distinct x*" {modelfit::quadratic {{0 1} {0 1} {1 2} {1 2}}}
+    check_error "the points share one x*" {modelfit::quadratic {{1 1} {1 2} {1 3}}}
+}
+
+# Gm against temperature beyond T/I_B
+
+test model_fit.gm_residual_none {
+    # Gm = I_B/(T a) exactly leaves rho at one everywhere
+    set points [lmap temp {0 27 70} {
+        set ib [expr {7e-9 * (1.0 + 0.001 * $temp)}]
+        list $temp [expr {$ib / (($temp + 273.15) * 3.3e4)}] $ib
+    }]
+    foreach rho [modelfit::gm_residual $points 27] {
+        check_near "rho" $rho 1.0 1e-12
+    }
+}
+
+test model_fit.gm_residual_known {
+    # Gm 8 % higher at 0 C than the law gives, 3 % lower at 70 C
+    set points {}
+    foreach temp {0 27 70} factor {1.08 1.0 0.97} {
+        lappend points [list $temp [expr {$factor * 7e-9 / (($temp + 273.15) * 3.3e4)}] 7e-9]
+    }
+    lassign [modelfit::gm_residual $points 27] cold warm hot
+    check_near "rho at 0 C" $cold 1.08 1e-12
+    check_near "rho at 27 C" $warm 1.0 1e-12
+    check_near "rho at 70 C" $hot 0.97 1e-12
+
+    # Fitted at 0 C instead, every value is relative to 0 C
+    lassign [modelfit::gm_residual $points 0] cold warm hot
+    check_near "rho at 0 C" $cold 1.0 1e-12
+    check_near "rho at 27 C" $warm [expr {1.0 / 1.08}] 1e-12
+    check_near "rho at 70 C" $hot [expr {0.97 / 1.08}] 1e-12
+}
+
+test model_fit.gm_residual_errors {
+    check_error "no Gm point at the fit temperature 27*" {modelfit::gm_residual {{0 5e-8 7e-9} {70 4e-8 7e-9}} 27}
+    check_error "Gm point 2 Gm \"5e-8x\" is not a finite number" \
+        {modelfit::gm_residual {{0 5e-8 7e-9} {27 5e-8x 7e-9}} 27}
+    check_error "Gm point 1: expected a temperature, Gm and I_B*" {modelfit::gm_residual {{0 5e-8} {27 5e-8 7e-9}} 27}
+    check_error "Gm point 2: Gm * and I_B * must both be positive" {modelfit::gm_residual {{0 5e-8 7e-9} {27 5e-8 -7e-9}} 27}
+    check_error "Gm point 2: 0* C is given twice" {modelfit::gm_residual {{0 5e-8 7e-9} {0 5e-8 7e-9}} 0}
 }
 
 # Error and worst value

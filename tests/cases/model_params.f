@@ -21,17 +21,38 @@
 +define+LULFILT_K3_T2_200=-1.9e6
 +define+LULFILT_K3_T2_2K=-1.9e6
 +define+LULFILT_K3_T2_20K=-1.7e6
++define+LULFILT_K3_S_T2_200=-2.0e6
++define+LULFILT_K3_S_T2_2K=-2.0e6
++define+LULFILT_K3_S_T2_20K=-1.8e6
++define+LULFILT_K3_SS_T2_200=1.0e6
++define+LULFILT_K3_SS_T2_2K=1.0e6
++define+LULFILT_K3_SS_T2_20K=0.9e6
 +define+LULFILT_K5_T4_200=2.2e12
 +define+LULFILT_K5_T4_2K=2.2e12
 +define+LULFILT_K5_T4_20K=1.9e12
++define+LULFILT_K5_S_T4_200=-1.0e12
++define+LULFILT_K5_S_T4_2K=-1.0e12
++define+LULFILT_K5_S_T4_20K=-0.9e12
++define+LULFILT_K5_SS_T4_200=0.5e12
++define+LULFILT_K5_SS_T4_2K=0.5e12
++define+LULFILT_K5_SS_T4_20K=0.4e12
 +define+LULFILT_VM_T=5.3e-4
 +define+LULFILT_DCM_T_200=6.4e-6
 +define+LULFILT_DCM_T_2K=5.6e-6
 +define+LULFILT_DCM_T_20K=4.9e-6
 +define+LULFILT_T_FIT=27
 +define+LULFILT_IB_0_200=7.2e-10
-+define+LULFILT_IB_0_2K=7.2e-09
-+define+LULFILT_IB_0_20K=7.2e-08
++define+LULFILT_IB_0_2K=7.0e-09
++define+LULFILT_IB_0_20K=7.3e-08
 +define+LULFILT_IB_70_200=7.2e-10
-+define+LULFILT_IB_70_2K=7.2e-09
-+define+LULFILT_IB_70_20K=7.2e-08
++define+LULFILT_IB_70_2K=7.7e-09
++define+LULFILT_IB_70_20K=7.0e-08
++define+LULFILT_RHO_0_200=1.0
++define+LULFILT_RHO_0_2K=1.02
++define+LULFILT_RHO_0_20K=0.96
++define+LULFILT_RHO_27_200=1.0
++define+LULFILT_RHO_27_2K=1.0
++define+LULFILT_RHO_27_20K=1.0
++define+LULFILT_RHO_70_200=1.0
++define+LULFILT_RHO_70_2K=0.97
++define+LULFILT_RHO_70_20K=1.03
