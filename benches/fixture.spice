@@ -29,7 +29,7 @@ rinp sigmovedp inp 10k
 rinn sigmovedn inn 10k
 
 * filter
-xdut inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd 0 lulfilt
+xdut inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd 0 nb vg pbuf lulfilt
 
 * ADC on every output
 xclock track trackb reset 0 adc_clock

@@ -283,7 +283,7 @@ echo \"dc $index $tune $differential \$&iout\"
 proc filter_lines {} {
     return "rinp sigp inp 10k
 rinn sign inn 10k
-xdut inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd 0 lulfilt
+xdut inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd 0 nb vg pbuf lulfilt
 xclock track trackb reset 0 adc_clock
 xadclpp lpp track trackb reset vdd 0 adc_load
 xadclpn lpn track trackb reset vdd 0 adc_load

@@ -1,6 +1,6 @@
 * lulfilt gm-C biquad
 
-.subckt lulfilt inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd vss
+.subckt lulfilt inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd vss nb vg pbuf
 
 * bias
 xbias iref code0 code1 code2 nb nbq pb pbuf vdd vss lulfilt_bias

@@ -234,7 +234,24 @@ proc draw_top {} {
             drop $x $py [dict get $band $net]
             dict lappend reach $net $x
         }
+
+        # Carry nb and pbuf on up to the top edge as the loop's pins
+        if {$net in {nb pbuf}} {
+            wire m3 0.5 $x [dict get $band $net] $x $top
+            set edge($net) [list m3 $x $top]
+        }
     }
+
+    # Take vg from the Vg bias's own feed along a free band track to a pin on
+    # the top edge beside the bias column
+    set x [lindex [at xvg lulfilt_vgbias vg] 0]
+    set track [dict get $band lp_p]
+    set column_x [expr {$left(gm2) + 0.9}]
+    via via2 $x $track
+    run $track $column_x $x
+    via via2 $column_x $track
+    wire m3 0.5 $column_x $track $column_x $top
+    set edge(vg) [list m3 $column_x $top]
     # Take the supplies from the bias cell's right-hand stubs
     foreach net {vdd vss} {
         foreach stub [dict get $biasstubs $net] {
@@ -313,7 +330,7 @@ proc draw_top {} {
         set edge($port) [list m2 0.1 [lindex [at xbias lulfilt_bias $port] 1]]
     }
     set index 0
-    foreach port {inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd vss} {
+    foreach port {inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 vdd vss nb vg pbuf} {
         incr index
         lassign $edge($port) layer x y
         pin lulfilt $port $layer $x $y $index

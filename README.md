@@ -97,6 +97,7 @@ Rows that are missed, and parts that are not built yet, are listed in `signoff/p
 | iref | input | 10 nA reference current sourced into the pin (an NMOS diode to vss) |
 | code0, code1, code2 | input | decade code at 1.8 V levels: code0 gives the 200 Hz code, code1 2 kHz, code2 20 kHz |
 | vtune | input | f0 trim, 60 mV either side of the input's common mode |
+| nb, vg, pbuf | output | bias lines for the tuning loop: the selected code's tail gate line, the degeneration gate line and the buffers' fixed 10 nA PMOS line; load them with gates only |
 | lpp, lpn | output | buffered low-pass output into the ADC's sampling capacitor |
 | bpp, bpn | output | buffered band-pass output into the ADC's sampling capacitor |
 
@@ -130,6 +131,7 @@ Every pin is at the macro's edge. Positions are the centre of the pin in um from
 | code2, code1, code0 | left | metal2 | y = 131.5, 134.5, 137.5 |
 | vss | left | metal2, 1 um | y = 160.0 |
 | vdd | left | metal2, 1 um | y = 165.7 |
+| nb, pbuf, vg | top | metal3 | x = 41.0, 43.4, 48.5 |
 | vtune | top | metal3 | x = 140.6 |
 | bpp, bpn | top | metal3 | x = 214.6, 228.6 |
 | lpp, lpn | top | metal3 | x = 243.3, 257.3 |

@@ -46,6 +46,7 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 | iref | input | 10 nA into the pin | reference current into an NMOS diode to vss |
 | code0, code1, code2 | input | 0 V or vdd, one-hot | code0 selects 200 Hz, code1 2 kHz, code2 20 kHz |
 | vtune | input | input common mode - 60 mV to + 60 mV | f0 trim; vtune above the input's common mode raises f0 |
+| nb, vg, pbuf | output | gates only | bias lines for the tuning loop: the selected code's tail gate line, the degeneration gate line and the buffers' fixed 10 nA PMOS line |
 | lpp, lpn | output | about the input's common mode plus one PMOS source-gate drop | buffered low-pass output |
 | bpp, bpn | output | as lpp, lpn | buffered band-pass output |
 
@@ -155,6 +156,7 @@ Every pin is at the macro's edge. Positions are the centre of the pin in um from
 | code2, code1, code0 | left | metal2 | y = 131.5, 134.5, 137.5 |
 | vss | left | metal2, 1 um | y = 160.0 |
 | vdd | left | metal2, 1 um | y = 165.7 |
+| nb, pbuf, vg | top | metal3 | x = 41.0, 43.4, 48.5 |
 | vtune | top | metal3 | x = 140.6 |
 | bpp, bpn | top | metal3 | x = 214.6, 228.6 |
 | lpp, lpn | top | metal3 | x = 243.3, 257.3 |
