@@ -1,6 +1,6 @@
 * lulfilt supply current bench
 
-.include fixture.spice
+.include fixture_tuned.spice
 .include codes.spice
 .param code0=0 code1=0 code2=1
 
@@ -11,7 +11,16 @@ vsign sign 0 {vcm}
 .control
 set num_threads=1
 
-* 20 kHz code, ten ADC periods after 2 ms of settling
+* Keep the transient's own truncation tolerance, which ngspice otherwise cuts
+* to 1 for the XSPICE devices of the controller, slowing the run threefold
+set xtrtol=7
+
+* Compile the controller into the run's folder
+shell iverilog -g2012 -o lulfilt_tune_cosim $ROOT/rtl/lulfilt_tune.sv $ROOT/rtl/lulfilt_tune_cosim.sv
+
+* 20 kHz code with the loop acquiring, ten ADC periods after 2 ms of settling.
+* The controller's own logic runs in Icarus, so its current is not in this
+* figure; its drivers' is.
 save vdd#branch
 tran 1u 3m 0 2u
 let idd = -i(vdd)

@@ -376,3 +376,41 @@ Planted faults and the model
 Note inside a figure line
    The model bench at ss_hot on the narrow_replica copy stopped on the line "gm ... Note: Starting dynamic gmin stepping" (the design note above). ngspice writes its figures to stdout, which is buffered when it goes to a file, and its convergence notes to stderr, which is not. With both streams sent to one file, a note can land in the middle of a figure line. The bench now writes stdout and stderr to files of their own, takes its figures from stdout alone, and passes over every line that does not start with a figure's key (modelrun::figure_rows, with tests on a record with notes and warnings between its figure lines and on a garbled line, which must fail).
 
+
+Tuning loop
+-----------
+
+The loop's blocks were built as first cuts at tt and then run at the other corners where noted. Figures from block benches name the bench and corner; each was run with `signoff sim` on a scratch configuration that took the filter's cells from their drawings.
+
+Reference integrator's offset and loss
+   Without the chop, a 2 mV offset at the copy's input moves vout_d by -15 to -19 % at the five corners; with the chop at the middle of T it moves it by +0.5 to +0.8 %, the residue L·Vos/dV of the finite-gain loss (refint bench). The loss L is 4.0 to 6.6 % at the 200 Hz and 2 kHz codes and 8.4 to 9.4 % at the 20 kHz code, because that code integrates dV/2 up to the same K·dV. The ladder's half-step taps are therefore lifted by 4.84 %, which puts the 20 kHz code's K on the others'. K reads 11.74 to 12.14 over the codes and corners against the ladder's 11.95.
+
+Make-up capacitance of the copy
+   A make-up of MIM alone left the copy's node about 2.5 % off the filter's at the capacitor corners, because about a fifth of the filter's node is gates, junctions and wiring, which do not follow the MIM corner. The make-up is now 0.41 pF of MIM and 1.4 pF of pfet_01v8_lvt gate on vdd, which keeps the same split. The residue against the filter's sqrt(C_BP·C_LP) is +1.3, -0.4 and -0.9 % at the three codes at tt (refint bench and model bench, tt).
+
+Outputs of the copy during hold
+   With the output chopper open and the step still applied, the copy's outputs part to the rails during hold, and their recovery in the reset period lowered K by 0.2 % at the 2 kHz code and 0.4 % at 20 kHz (refint bench, tt). A park switch now shorts them while hold is high (design review, L2).
+
+Ladder servo
+   The servo that holds the string's centre on icm first peaked by 24 dB and then 5 dB, and its offset was 0.84 mV sigma, which moves the copy's Gm by about 1.4 % per mV. A regular-Vt mirror, an 8 um long sink, a 1.25 nA tail and 7.3 pF of Miller capacitance bring the peaking to 0.9 to 2.2 dB and the offset to 0.26 mV sigma over the 20 fixed seeds (ladder bench). At 5 nA the string's ratio mismatch was 0.5 % sigma; at 2.5 nA through a longer string it is 0.36 % sigma. One operating point settled with the string at 10 kV, because the poly model's resistance falls at kilovolts, so every deck that holds the ladder gives its taps and servo a .nodeset.
+
+Comparator offset and decisions
+   The first latch decided on the strobe edge and its decision followed the simulation's time step. It now regenerates slowly on 10 nA, and the comparator bench runs at reltol 1e-5, since a decision rests on tenths of a mV. The residual offset was about 0.2 mV sigma while the threshold switch's charge landed in the sample; the auto-zero switches now open first, and a third preamplifier stage divides down the latch's offset. Over the 20 fixed seeds at tt the two comparators' offsets differ by 0.039 mV sigma (-0.098 to +0.074 mV) against the window of 1.05 mV. The comparators first drew 43 nA, and 74 nA at ff_hot, because the tails ran at twice their current by a narrow-width effect and minimum-length logic leaked; the tails are now 1.5 um long and the logic 0.5 um (comparator bench). One seed of 20 decided wrongly at -0.2 mV with the strobe 30 us after compare, as a clock of 30 % duty cycle would place it, because the three stages settle only partly by then.
+
+Pump leakage and packets
+   Idle packet plates first floated low and turned on their off switches, and the pump leaked about 16 pA at ff_hot. Idle groups, the references and the bus now rest on icm. Switching all 254 charge switches at once kicked the ladder's taps, so only the selected group switches now. Full-size dummies on the share switch overcorrected by about 9 uV, so they are half size. The packet is 0.205 mV a unit at icm at tt and 0.19 to 0.22 mV at the other corners, but 0.12 to 0.29 mV over the vtune span (pump bench), outside the aim of +/-30 %, because the references are the ladder's +/-75 mV taps (design review, L5). The hold node drifts by -16 to +67 uV over one decision at the 200 Hz code at the hot corners and by +91 uV at ff_cold, within half a packet (pump bench).
+
+Controller seen twice per edge
+   In the first ngspice run of the controller every edge counted twice. adc_bridge gives x between in_low and in_high, and Verilog counts 0 to x and x to 1 as two posedges. The bridge now has one threshold at half the supply.
+
+Derived parameters of a run's own values
+   A lock run at the 20 kHz code ran the controller at the 2 kHz code. signoff sets a run's own parameter values after the deck, so a .param derived from lockcode in the deck kept the deck's default while .csparam took the run's value. The code pins now take lockcode in their own source lines, which are evaluated with the final values.
+
+Controller in the AC run
+   An AC analysis after the transient in the same deck makes d_cosim start the controller again, which Icarus refuses ("This VVP simulation has already run"), and the run was void. The lock bench is now a Tcl command that runs the transient, then an AC deck of the same circuit with the controller's outputs held at their reset values by model/lulfilt_tune_held.spice, so every transistor keeps its mismatch draw.
+
+Run time with the controller
+   ngspice cuts the transient's truncation tolerance to 1 when a circuit holds XSPICE devices, and the first lock run took 7.5 minutes. Setting xtrtol to 7 keeps the analog circuit's own tolerance, and a 4 ms stretch of the same deck then took 52 s (lock deck, tt). With it, a lock run at the 20 kHz code takes about 5 minutes.
+
+Steps back in time at the controller
+   The tuned bench at tt was void with nine "time reversal in Icarus Shim VPI" errors, each 0.26 to 0.27 ns: ngspice rejected an analog step after the controller had moved. The shim reports a step back longer than one tick of the Verilog precision, which was 1 ps. The d_cosim wrapper now runs at a precision of 1 ns, since the controller has no delays.

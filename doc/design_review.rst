@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the requirements, the plan and the locked limits, and by hand calculation from the kit's model files. A second reading of the plan against the specification added two cases (S1 and S2). Nothing was simulated in either review. Before the core was drawn, the plan's drawn core and model were reviewed the same way (D1 to D5), and a reading of the first build's benches, scripts and netlists added B1 to B5. Revision 3 of the plan was reviewed by hand (E1 to E5). Two changes that revision 3 does not cover were each reviewed by simulation before they were drawn, from the specification, the plan and the proposed netlists alone: the power-on kick and code legs of the bias mirror (K1 to K8), and a split reference in the DDA pairs, whose fault F1 led to the averaged reference that the design carries (F1 to F4). The table keeps each finding, the fix that the design carries, and the row or run that covers it. Where a row is still missed, it stands in the pending list of the sign-off configuration.
+The plan was reviewed before any design work by reading the requirements, the plan and the locked limits, and by hand calculation from the kit's model files. A second reading of the plan against the specification added two cases (S1 and S2). Nothing was simulated in either review. Before the core was drawn, the plan's drawn core and model were reviewed the same way (D1 to D5), and a reading of the first build's benches, scripts and netlists added B1 to B5. Revision 3 of the plan was reviewed by hand (E1 to E5). Two changes that revision 3 does not cover were each reviewed by simulation before they were drawn, from the specification, the plan and the proposed netlists alone: the power-on kick and code legs of the bias mirror (K1 to K8), and a split reference in the DDA pairs, whose fault F1 led to the averaged reference that the design carries (F1 to F4). Revision 4 of the plan, which adds the background f0 tuning loop, was reviewed by hand before any loop design (G1 to G11). The loop's interface, which adds the pbuf pin and fixes the controller's phases, was reviewed by hand from the specification and the plan alone before the pins were drawn (L1 to L7). The table keeps each finding, the fix that the design carries, and the row or run that covers it. Where a row is still missed, it stands in the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,93 @@ The plan was reviewed before any design work by reading the requirements, the pl
      - minor
      - Kept, since the offset and the margin need it. The row's limit is 2.5 uA.
      - row supply_current (2.10 uA at tt, whole run)
+   * - G1
+     - A half-scale copy carries the mismatch of half the area, so the copy-to-filter term is 1.7 to 2.7 % sigma and the worst of 20 seeds near 7 % with the fixed terms.
+     - serious
+     - lulfilt_refint is the filter transconductor's signal path finger for finger, in the same model bins, with the filter's MIM pair and a lighter common-mode loop of its own.
+     - row loop_f0_20k_mismatch (lock bench, 20 kHz code, 20 fixed seeds at tt)
+   * - G2
+     - Bang-bang tracking dithers f0 by one packet, about 300 uV at the LP output for a tone near f0.
+     - serious
+     - Two thresholds K·dV·(1 +/- w) with w = 0.35 %, and no packet inside the window.
+     - rows lp_shift_dc and lp_shift_tone (tuned bench, tt); packets_in_lock of the lock bench
+   * - G3
+     - With N = 1 at the 20 kHz code the chop falls on a falling edge, so the offset's cancellation follows the clock's duty cycle.
+     - serious
+     - N = 2 at the 20 kHz code with the step dV/2; every chop, start and end of T falls on a rising edge, which the controller's self-checking bench checks at every edge.
+     - row logic_bench; lock bench at the 20 kHz code with clk at 30 % and 70 % duty cycle (design notes)
+   * - G4
+     - The hold node's leakage rule of a tenth of a packet per 20 ms needs 180 pF.
+     - serious
+     - Half a packet per decision at the 200 Hz code, about 18 pF, one share switch on the hold node (see L3).
+     - row hold_drift (pump bench, 200 Hz code, every corner)
+   * - G5
+     - Lock and acquisition do not recover after auto was low or clk stopped.
+     - serious
+     - A rising auto or a code change restarts acquisition, lock is low while auto is low, four decisions of one sign drop lock and double the packet.
+     - row logic_bench (auto, clock gaps, hold node pushed past the span)
+   * - G6
+     - The copy's inputs sit at icm while the filter's transconductors see nodes 1.4 to 1.9 mV above it, which puts the filter's f0 about 2.5 % below the copy's.
+     - serious
+     - K carries the mean of the term, set from the copy's runs against the filter's trimmed vtune.
+     - rows loop_f0_2k (every corner), loop_f0_200 and loop_f0_20k
+   * - G7
+     - Lock time was budgeted from twelve decisions, but a halving level can take two.
+     - minor
+     - Budget from the worst start: about 27 decisions.
+     - lock bench prints decisions_to_lock; logic bench's worst decisions from 13 starts at each code
+   * - G8
+     - The supply sum left out the copy's CMFB, and the packet was sized at the centre of vtune.
+     - minor
+     - Supply judged with the loop running; packet about 0.2 mV.
+     - row supply_current (supply bench, lulfilt_tuned with auto high); lock bench at ff_hot and ss_cold
+   * - G9
+     - Every nA of net ladder current into icm moves f0 at lock by about 1.9 %.
+     - minor
+     - The ladder's centre is servoed to icm through gates only.
+     - row ladder_icm_current (ladder bench, every corner); the lock bench's icm_offset_mv
+   * - G10
+     - With no code pin high the copy is unbiased, so coarse packets drive the hold node to a rail.
+     - minor
+     - The controller holds rst_int high and sends nothing while the code is not one-hot.
+     - row logic_bench (code 000 and two codes high)
+   * - G11
+     - At lock the copy's outputs swing about +/-75 mV a side, which eats the followers' drain-source voltage at ff and 70 C.
+     - minor
+     - K·dV kept near 150 mV; the loss at ff_hot is shown.
+     - refint bench at ff_hot (design notes); row loop_f0_2k at ff_hot
+   * - L1
+     - With hold released at the start of the reset period, the copy's output current runs through the closed reset switch, so integration starts from Gm·vin·R_on (0.2 % of f0 per 100 kOhm at the 20 kHz code).
+     - serious
+     - hold stays high from the end of T through the reset period and falls with rst_int at the start of T.
+     - row logic_bench (interface table at every edge); lock rows
+   * - L2
+     - While hold is high the input step still drives the copy's outputs, which are open, so they reach a rail every decision and pull on nb and vg, which the filter shares.
+     - serious
+     - A switch on the transconductor's side of the output chopper shorts its outputs while hold is high.
+     - refint bench; rows lp_shift_dc and lp_shift_tone
+   * - L3
+     - Three to five junctions on the hold node drift it by 0.8 to 1.3 packets a decision at the 200 Hz code and 70 C, so two decisions in a row never land in the window.
+     - serious
+     - One share switch on the hold node, a complementary pair with half-size dummies, with the size switches on the bank side; the clear switch and the auto mux are complementary pairs, so the node carries balanced n and p junctions.
+     - row hold_drift (pump bench, 200 Hz code, every corner)
+   * - L4
+     - The packet capacitors recharge from the ladder at the first instant of integration and rob the step of up to 5 % after a coarse packet.
+     - minor
+     - Not made in this first cut. The pump charges only the selected group, from the taps through 0.5 pF reservoirs that rest on the taps, so the taps see a small part of each packet's charge. After coarse packets the thresholds still move by up to 10 mV and recover over about a millisecond (lock bench, 20 kHz code, tt, waveforms read from a copy of its transient deck), which slows acquisition at the 20 kHz code. The change stays open.
+     - lock rows at the 20 kHz code
+   * - L5
+     - Packet references at the thresholds (about 75 mV) lie only 15 mV outside the vtune span, so the step varies 0.2 to 1.8 times over the span.
+     - minor
+     - Not made in this first cut. The packet is 0.12 to 0.29 mV a unit over the span and the corners (pump bench), against 0.2 mV. Taps near icm +/- 150 mV would keep a single unit within +/-25 % (pump bench at tt and ff_hot on a variant that is not committed). The loop locks with the wider spread, so the change stays open.
+     - pump bench, packet size over the span (design notes)
+   * - L6
+     - A 6/1 copy of the 7.4/1 pbuf diode carries about 8.1 nA, not 10 nA.
+     - minor
+     - The loop's copies stay 6/1 units, and their currents are stated as measured: the ladder's string carries 2.5 nA through four units in series, and each comparator stage about 3.5 nA.
+     - ladder and comparator benches (design notes)
+   * - L7
+     - strobe fell on the edge at which the controller samples the comparators, and the outputs' reset values were not stated.
+     - minor
+     - strobe runs from fN to f(N+1); under rst_n rst_int, hold and clear are high and every other output low; code and auto pass a two-flop synchroniser.
+     - rows logic_bench and logic_reset

@@ -1,7 +1,10 @@
 // lulfilt_tune for d_cosim
 
-// d_cosim's Icarus shim moves no output without a timescale
-`timescale 1ns / 1ps
+// d_cosim's Icarus shim moves no output without a timescale. A precision of
+// 1 ns hides the sub-ns steps back in time that ngspice takes when it rejects
+// an analog step after the controller has moved, which the shim reports as
+// errors at a 1 ps precision.
+`timescale 1ns / 1ns
 
 module lulfilt_tune_cosim (
     input  logic [7:0]  pins_in,

@@ -1,6 +1,21 @@
 # lulfilt
 
-lulfilt is an always-on, programmable gm-C low-pass and band-pass biquad for SKY130, built from transistors. It sits between a battery current-sense amplifier and a 10 kS/s telemetry ADC in a power-management chip. Four identical weak-inversion Kaiser transconductors form a Tow-Thomas two-integrator loop with MIM integrating capacitors. A decade bias mirror sets f0 near 200 Hz, 2 kHz or 20 kHz, and one pin (vtune) trims f0 by tens of percent through the gate voltage of each transconductor's triode degeneration device. Q is 1, set by the bias of the damping transconductor alone. Every common-mode loop takes the input pair's own average as its reference, so the nodes follow the driver's common mode and the low-pass gain does not. The filter draws 2.10 uA from vdd at its highest code (supply bench, tt, signoff/lulfilt.toml on the drawn macro).
+lulfilt_tuned is an always-on, programmable gm-C low-pass and band-pass biquad for SKY130 with a background f0 tuning loop, built from transistors. It sits between a battery current-sense amplifier and a 10 kS/s telemetry ADC in a power-management chip. The filter, lulfilt, is drawn as one macro: four identical weak-inversion Kaiser transconductors form a Tow-Thomas two-integrator loop with MIM integrating capacitors, a decade bias mirror sets f0 near 200 Hz, 2 kHz or 20 kHz, and vtune moves f0 by tens of percent through the gate voltage of each transconductor's triode degeneration device. Q is 1, set by the bias of the damping transconductor alone. Every common-mode loop takes the input pair's own average as its reference, so the nodes follow the driver's common mode and the low-pass gain does not.
+
+The loop sets vtune itself. A copy of one of the filter's integrators, on the filter's own bias lines, integrates a step dV for N periods of the ADC's clock (N = 100, 10 and 2 at the three codes), and two auto-zeroed comparators test the result against a window about K·dV, so f0 at lock depends on resistor ratios of one ladder and on the clock. A SystemVerilog controller steps a hold capacitor by switched-capacitor packets, which halve at each sign change and stop inside the window. The loop's blocks are schematics so far, and the filter is simulated from the drawn macro's extraction.
+
+```
+  inp,inn --+------------------------------------------------> lulfilt (drawn) ---> lpp,lpn, bpp,bpn
+            |                                                      ^ vtune      | nb, vg, pbuf
+            v                                                      |            v
+      lulfilt_average --icm--> lulfilt_pump (hold capacitor, auto mux) <-- vtune pin
+                               ^ up, dn, size, share                    |
+      lulfilt_ladder --steps--> lulfilt_refint (copy of one integrator, choppers, reset)
+            |  thresholds          | outp, outn
+            v                      v
+      2 x lulfilt_comparator --cmp_hi, cmp_lo--> lulfilt_tune (SystemVerilog) <-- clk, rst_n, auto, code
+                                                   | phases and packets through lulfilt_drive pairs
+```
 
 The [datasheet](doc/datasheet.md) gives the electrical characteristics over corners and mismatch, the typical curves, application information and the SystemVerilog model.
 
@@ -90,16 +105,23 @@ Rows that are missed, and parts that are not built yet, are listed in `signoff/p
 
 ## Ports
 
+lulfilt_tuned (ip/lulfilt_tuned.spice) has these ports:
+
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V |
+| vdd, vss | supply | 1.62 V to 1.98 V, shared by the filter, the loop and the controller |
 | inp, inn | input | differential input, common mode 0.55 V nominal; the common mode is the filter's common-mode reference |
 | iref | input | 10 nA reference current sourced into the pin (an NMOS diode to vss) |
-| code0, code1, code2 | input | decade code at 1.8 V levels: code0 gives the 200 Hz code, code1 2 kHz, code2 20 kHz |
-| vtune | input | f0 trim, 60 mV either side of the input's common mode |
-| nb, vg, pbuf | output | bias lines for the tuning loop: the selected code's tail gate line, the degeneration gate line and the buffers' fixed 10 nA PMOS line; load them with gates only |
+| code0, code1, code2 | input | decade code at supply levels: code0 gives the 200 Hz code, code1 2 kHz, code2 20 kHz |
+| vtune | input | manual f0 trim while auto is low, 60 mV either side of the input's common mode; unused while auto is high |
+| clk | input | the ADC's 10 kHz sample clock, 0 V to vdd; its period is the loop's time reference |
+| rst_n | input | active-low reset of the controller; the hold capacitor is emptied while it is low |
+| auto | input | high: the loop drives the filter's vtune; low: the vtune pin does, and the loop sends no packet |
+| lock | output | high while the copy lands inside the window; low while auto is low, after reset, a code change or a loss of lock. Valid only while clk runs |
 | lpp, lpn | output | buffered low-pass output into the ADC's sampling capacitor |
 | bpp, bpn | output | buffered band-pass output into the ADC's sampling capacitor |
+
+The filter macro lulfilt has the same filter ports (vtune is its trim input) and three bias outputs for the loop: nb (the selected code's tail gate line), vg (the degeneration gate line) and pbuf (the buffers' fixed 10 nA PMOS line). Load them with gates only.
 
 The code pins are meant to be one-hot. With every code pin low the filter is unbiased, and a transconductor tail still carries tens of pA at 70 C. With two pins high their bias legs add, so code0 and code1 together give about 1.07 times the 2 kHz code's current (legs of 1 and 14 units). The bias mirror is kicked on by the supply ramp. A code raised after the filter sat with every code low gets no kick and settles within about 17 ms at ss, 0 C, 1.62 V (Design review, finding K3).
 
@@ -156,7 +178,7 @@ Three planted layout and netlist faults guard the drawing: swapped_output lands 
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Magic, netgen, KLayout, Icarus Verilog, Tcl with tcllib, GNU make, and `signoff`, the project's sign-off command. `make plots` also needs gnuplot, which is Debian's package gnuplot-nox. scripts/plots.tcl runs `apt-get install -y gnuplot-nox` when gnuplot is missing, which needs root, or you can install it yourself first with `apt-get install gnuplot-nox`. CI does not run `make plots`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with its XSPICE d_cosim library for Icarus, Magic, netgen, KLayout, Icarus Verilog, Tcl with tcllib, GNU make, and `signoff`, the project's sign-off command. `make plots` also needs gnuplot, which is Debian's package gnuplot-nox. scripts/plots.tcl runs `apt-get install -y gnuplot-nox` when gnuplot is missing, which needs root, or you can install it yourself first with `apt-get install gnuplot-nox`. CI does not run `make plots`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ```
 make sim     # the walk bench at tt: power-up, then each code with a tone at f0/10
@@ -180,13 +202,15 @@ Other targets:
 
 | Folder | Contents |
 |---|---|
-| ip/ | one hand-written SPICE subcircuit per block, with the reason for each device size beside it |
-| model/ | the real-number SystemVerilog model of the biquad and its self-checking testbench |
+| ip/ | one SPICE subcircuit per block, with the reason for each device size beside it; hand-written except the pump's 127 packet unit lines, which scripts/pump_units.tcl types out |
+| rtl/ | the tuning loop's controller lulfilt_tune in synthesisable SystemVerilog, and its wrapper for ngspice's d_cosim |
+| model/ | the real-number SystemVerilog models of the biquad and of the loop's analog side, their self-checking testbenches, the controller's reset test, and the controller's simulation views for ngspice |
 | layout/ | one Magic Tcl script a block, the macro's script, the drawing procedures they share, and the script that renders the macro's picture |
 | benches/ | ngspice decks, the shared fixture and ADC load model, and the Tcl scripts that turn sampled waveforms into figures |
 | signoff/ | the locked limits, the three configurations (the filter, kind models; the drawn core, kind analog; the macro, kind analog), and the pending list |
 | crossings/ | a configuration that adds the four corner crossings to the filter's, for runs outside CI |
 | datasheet/ | a configuration that adds the f0 tuning bench for the datasheet's curves, for runs outside CI |
+| loop/ | a configuration that adds the reference integrator's and the comparator's block benches, for runs outside CI (`signoff sim loop/lulfilt.toml refint --corner tt`) |
 | doc/ | the datasheet, the design review table, the design notes, the corner crossings, the model sweeps and the plots |
-| scripts/ | the model's fit and run procedures, the sweeps and plot scripts, the check of the LP gain against the input common mode, the crossings tables, and the script that splices signoff's tables into this README |
+| scripts/ | the model's fit and run procedures, the sweeps and plot scripts, the crossings tables, the script that types out the pump's packet units, and the script that splices signoff's tables into this README |
 | tests/ | tests of the Tcl scripts and the model, their case files, and the planted faults |

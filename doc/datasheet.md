@@ -126,6 +126,25 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 **Reference current.** iref must source 10 nA into the pin. The code currents are copies of it, so f0 before trim moves roughly in proportion to iref.
 
+## Background f0 tuning loop
+
+lulfilt_tuned adds a background f0 tuning loop to the filter. A copy of one of the filter's integrators, on the filter's own nb and vg, integrates a step dV from one poly ladder for N periods of clk (N = 100, 10 and 2 at the 200 Hz, 2 kHz and 20 kHz codes, with dV/2 at the 20 kHz code), with its input and output choppers swapped at the middle to cancel its offset. Two auto-zeroed comparators then test the copy's output against K·dV·(1 ± 0.35 %) from the same ladder (K = 11.95), so f0 at lock is set by the ladder's ratios and clk. The controller lulfilt_tune sends packets of about 0.2 mV a unit onto an 18 pF hold capacitor, with counts that halve from 64 at each sign change and no packet inside the window, and it raises lock after two decisions in a row inside the window. While auto is high the hold capacitor drives the filter's vtune, and while auto is low the vtune pin does. lock is valid only while clk runs. The loop's blocks are schematics with estimated wire loads, and the filter is the drawn macro's extraction.
+
+| Figure | Conditions | Value | Run |
+|---|---|---|---|
+| f0 at lock, 2 kHz code | from reset, then AC with vtune at the hold node's level | -1.24 % | lock bench, tt |
+| decisions to lock, 2 kHz code | from reset, hold node at icm | 13 (15.9 ms) | lock bench, tt |
+| packets in lock, 2 kHz code | 8 decisions after lock | 0 | lock bench, tt |
+| f0 at lock, 20 kHz code | as above | -2.06 % | lock bench, tt |
+| decisions to lock, 20 kHz code | as above | 21 (8.7 ms) | lock bench, tt |
+| f0 after lock, whole circuit | 20 kHz code, BP phase at 19 kHz and 21 kHz, loop running | -2.38 % (Q 1.047) | tuned bench, tt |
+| LP output shift at the ADC's samples, loop in lock against frozen | 20 kHz code, 15 mV DC input | 4.7 uV | tuned bench, tt |
+| as above | 20 kHz code, 60 mVpp at 2 kHz | 10.7 uV | tuned bench, tt |
+| packets while running with the tuned bench's inputs | 6 ms in lock | 0 | tuned bench, tt |
+| controller | flip-flops after Yosys synthesis (read_slang, generic synth) | 38 | yosys synth of rtl/lulfilt_tune.sv |
+
+At the 20 kHz code the lock bench's loop left the window again after lock and sent 5 packets in the 8 decisions that followed, while the tuned bench's loop at the same code and corner held lock with no packet. The packets move the ladder's taps, which recover over about a millisecond, longer than one decision at that code, and the design review's finding L4 keeps that change open. The rows of the loop, with their figures at every corner, are in the results table of the README.
+
 ## Model
 
 model/lulfilt_model.sv is a real-number, timed SystemVerilog model of the biquad that Icarus Verilog runs (iverilog -g2012). Each transconductor follows 1/Gm = (a + b·exp(-(vtune - v_icm)/(n·Ut)))/rho, with a = A_T·T·s and b = B_T·T·s per code, where s is I_B at the fit's temperature over I_B at the run's, n for all codes, v_icm the common mode of its own inputs, and rho the transconductor's remaining dependence on temperature. Its large-signal transfer is i = Gm·(vd + k3·vd³ + k5·vd⁵), held at its edge value beyond 120 mV, and k3 and k5 follow the followers' share of 1/Gm, a/(a + b·exp(...)), as a quadratic fitted to the block's DC sweeps at five vtune settings. I_B of each code follows a line through the bias mirror's I_B at 0 C and 70 C, and rho a quadratic through one transconductor's Gm·T/I_B at 0 C, 27 C and 70 C. The model bench (benches/model.tcl) fits these parameters at each corner from runs of one transconductor biased from lulfilt_bias and lulfilt_vgbias, measures each node's capacitance and common-mode offset, and compares the model's f0 with the transistor filter with vtune at the input's common mode (rows model_f0_*, in the table above).
