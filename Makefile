@@ -30,11 +30,20 @@ picture: layout
 build: layout
 	@for config in $(CONFIGS); do echo "validate $$config"; signoff validate $$config || exit 1; done
 
-# whole sign-off of every configuration, then the open items
+# whole sign-off of every configuration, then the open items. The
+# configurations run side by side, each into its own log, and the small ones
+# on two cores, so that their drawn checks overlap the loop's long transients.
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cores=2; [ "$$name" = lulfilt ] && cores=$$(nproc); \
+	  echo "signoff run $$config on $$cores cores, log in build/logs/$$name.log"; \
+	  signoff run -j $$cores $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; set -- $$pids; for config in $(CONFIGS); do \
+	  wait $$1 || status=1; shift; \
+	  echo "signoff run $$config:"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status

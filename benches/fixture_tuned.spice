@@ -16,4 +16,5 @@
 .include ../model/lulfilt_tune.spice
 .include adc_load.spice
 .include tuned_pins.spice
+.include tuned_adc.spice
 

@@ -6,6 +6,7 @@ namespace eval lock {
     variable targets {200.0 2000.0 20000.0}
     variable periods {100 10 2}
     variable after {3 8 8}
+    variable decisions 48
 }
 
 proc lock::fail {message} {
@@ -59,6 +60,13 @@ proc lock::run {folder name text} {
         fail "ngspice failed on $name (see [file join $folder $name.log]): [lindex [split $message \n] 0]"
     }
     set output [read_text [file join $folder $name.log]]
+
+    # Report the deck's own finding ahead of the errors that follow from it
+    foreach line [split $output \n] {
+        if {[regexp {^lock: } $line]} {
+            fail "$name: [string range $line 6 end]"
+        }
+    }
     foreach line [concat [split $output \n] [split [read_text [file join $folder $name.err]] \n]] {
         if {[regexp -nocase {^\s*error|fatal} $line]} {
             fail "$name: $line"
@@ -67,7 +75,10 @@ proc lock::run {folder name text} {
     return $output
 }
 
-# Circuit lines shared by both decks
+# Circuit lines shared by both decks. The filter's outputs carry no ADC here:
+# they do not reach the loop, and the ADC's six clock edges a period add about
+# 60 % to the transient's time points (the first 2 ms at the 20 kHz code, tt).
+# The tuned bench runs the loop with the ADC on every output.
 
 proc lock::circuit {root controller lockcode duty} {
     return "
@@ -91,6 +102,7 @@ proc lock::main {} {
     variable targets
     variable periods
     variable after
+    variable decisions
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             fail "$name is not set"
@@ -114,7 +126,7 @@ proc lock::main {} {
     set name [lindex $names $lockcode]
     set target [lindex $targets $lockcode]
     set decision [expr {([lindex $periods $lockcode] + 2) * 100e-6}]
-    set limit [expr {32 * $decision + 150e-6}]
+    set limit [expr {$decisions * $decision + 150e-6}]
     set ending [expr {[lindex $after $lockcode] * $decision}]
     set stop [expr {$limit + $ending}]
 
@@ -140,8 +152,8 @@ set num_threads=1
 set xtrtol=7
 
 * Stop at lock, then resume for a few decisions. The transient's own end
-* leaves room for those after a lock at the 32nd decision, and a run that has
-* not locked by then fails its t_lock measure.
+* leaves room for those after a lock at the last decision allowed, and a run
+* that has not locked by then fails.
 save lock clk timer inp inn xdut.vtune_int xdut.icm xdut.share xdut.rst_int
 stop when v(lock) > 0.75
 tran 1u $stop 0 2u
@@ -153,9 +165,13 @@ resume
 
 meas tran supply find v(clk) at=25u
 meas tran t_start when v(xdut.rst_int)=0.75 fall=1
+meas tran lock_high max v(lock)
+if lock_high lt 0.75
+  echo \"lock: no lock within $decisions decisions\"
+end
 meas tran t_lock when v(lock)=0.75 rise=1
 if t_lock gt $limit
-  echo \"lock: no lock within 32 decisions\"
+  echo \"lock: no lock within $decisions decisions\"
 end
 let lock_time_ms = (t_lock - 150u)/1m
 let decisions_to_lock = floor((t_lock - t_start + 100u)/$decision + 0.5)

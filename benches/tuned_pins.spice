@@ -40,10 +40,5 @@ xdut inp inn lpp lpn bpp bpn vtune iref code0 code1 code2 clk rst_n auto lock vd
 .nodeset v(xdut.thp1)=0.637 v(xdut.thp2)=0.636 v(xdut.stepp1)=0.557 v(xdut.stepp2)=0.553 v(xdut.xladder.mid)=0.55
 .nodeset v(xdut.stepn2)=0.547 v(xdut.stepn1)=0.543 v(xdut.thn2)=0.464 v(xdut.thn1)=0.463 v(xdut.xladder.ng)=0.45
 
-* ADC on every output, and a gate on lock
-xclock track trackb reset 0 adc_clock
-xadclpp lpp track trackb reset vdd 0 adc_load
-xadclpn lpn track trackb reset vdd 0 adc_load
-xadcbpp bpp track trackb reset vdd 0 adc_load
-xadcbpn bpn track trackb reset vdd 0 adc_load
+* a gate on lock
 xlockload lock 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4

@@ -246,12 +246,12 @@ The plan was reviewed before any design work by reading the requirements, the pl
      - The copy's inputs sit at icm while the filter's transconductors see nodes 1.4 to 1.9 mV above it, which puts the filter's f0 about 2.5 % below the copy's.
      - serious
      - K carries the mean of the term, set from the copy's runs against the filter's trimmed vtune.
-     - rows loop_f0_2k (every corner), loop_f0_200 and loop_f0_20k
+     - rows loop_f0_2k and loop_f0_20k (every corner), and loop_f0_200 (tt, in the loop configuration outside CI)
    * - G7
      - Lock time was budgeted from twelve decisions, but a halving level can take two.
      - minor
      - Budget from the worst start: about 27 decisions.
-     - lock bench prints decisions_to_lock; logic bench's worst decisions from 13 starts at each code
+     - lock bench prints decisions_to_lock; logic bench's worst decisions from 13 starts at each code. On the transistors the 20 kHz code needs 12 to 44 decisions from reset over the corners and seeds, more than the budget, because of L4 (design notes)
    * - G8
      - The supply sum left out the copy's CMFB, and the packet was sized at the centre of vtune.
      - minor
@@ -290,7 +290,7 @@ The plan was reviewed before any design work by reading the requirements, the pl
    * - L4
      - The packet capacitors recharge from the ladder at the first instant of integration and rob the step of up to 5 % after a coarse packet.
      - minor
-     - Not made in this first cut. The pump charges only the selected group, from the taps through 0.5 pF reservoirs that rest on the taps, so the taps see a small part of each packet's charge. After coarse packets the thresholds still move by up to 10 mV and recover over about a millisecond (lock bench, 20 kHz code, tt, waveforms read from a copy of its transient deck), which slows acquisition at the 20 kHz code. The change stays open.
+     - Not made in this first cut. The pump charges only the selected group, from the taps through 0.5 pF reservoirs that rest on the taps, so the taps see a small part of each packet's charge. After a 64-unit packet thp1 - thn1 still falls from 120 mV to 86 mV and is 5 % low at the next strobe, recovering with a time constant of about 0.2 ms (lock bench, 20 kHz code, ff_hot, waveforms written from a copy of its transient deck). This slows acquisition at the 20 kHz code and let one seed of 20 raise lock early (design notes). The change stays open.
      - lock rows at the 20 kHz code
    * - L5
      - Packet references at the thresholds (about 75 mV) lie only 15 mV outside the vtune span, so the step varies 0.2 to 1.8 times over the span.

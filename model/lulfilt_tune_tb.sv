@@ -401,8 +401,8 @@ module lulfilt_tune_tb;
         end
     endtask
 
-    // Decisions until lock rises, or limit + 1 if it never does
-    task wait_lock(input integer limit, output integer taken);
+    // Decisions until lock reaches level, or limit + 1 if it never does
+    task wait_lock_level(input logic level, input integer limit, output integer taken);
         integer start;
         integer tries;
         begin
@@ -412,25 +412,19 @@ module lulfilt_tune_tb;
             while (tries <= limit && taken > limit) begin
                 wait_decisions(1);
                 tries = tries + 1;
-                if (lock === 1'b1) taken = decisions - start;
+                if (lock === level) taken = decisions - start;
             end
         end
     endtask
 
-    // Decisions until lock falls, or limit + 1 if it never does
+    // Decisions until lock rises
+    task wait_lock(input integer limit, output integer taken);
+        wait_lock_level(1'b1, limit, taken);
+    endtask
+
+    // Decisions until lock falls
     task wait_unlock(input integer limit, output integer taken);
-        integer start;
-        integer tries;
-        begin
-            start = decisions;
-            taken = limit + 1;
-            tries = 0;
-            while (tries <= limit && taken > limit) begin
-                wait_decisions(1);
-                tries = tries + 1;
-                if (lock === 1'b0) taken = decisions - start;
-            end
-        end
+        wait_lock_level(1'b0, limit, taken);
     endtask
 
     // Reset with code and auto set, then release between edges

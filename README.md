@@ -210,7 +210,7 @@ Other targets:
 | signoff/ | the locked limits, the three configurations (the filter, kind models; the drawn core, kind analog; the macro, kind analog), and the pending list |
 | crossings/ | a configuration that adds the four corner crossings to the filter's, for runs outside CI |
 | datasheet/ | a configuration that adds the f0 tuning bench for the datasheet's curves, for runs outside CI |
-| loop/ | a configuration that adds the reference integrator's and the comparator's block benches, for runs outside CI (`signoff sim loop/lulfilt.toml refint --corner tt`) |
+| loop/ | a configuration that adds the reference integrator's and the comparator's block benches and the 200 Hz code's lock row, for runs outside CI (`signoff sim loop/lulfilt.toml refint --corner tt`, `signoff sim loop/lulfilt.toml lock --corner tt --samples 0 --at lockcode=0`) |
 | doc/ | the datasheet, the design review table, the design notes, the corner crossings, the model sweeps and the plots |
 | scripts/ | the model's fit and run procedures, the sweeps and plot scripts, the crossings tables, the script that types out the pump's packet units, and the script that splices signoff's tables into this README |
 | tests/ | tests of the Tcl scripts and the model, their case files, and the planted faults |
