@@ -27,6 +27,13 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VD
 }
 set folder $::env(SIGNOFF_DIR)
 set corner_temp $::env(SIGNOFF_TEMP)
+
+# Compare f0, or with the argument thd the LP output's THD
+set mode [lindex $argv 0]
+if {$mode ni {"" thd}} {
+    fail "unknown argument \"$mode\", which is none of thd and nothing"
+}
+set thd_only [expr {$mode eq "thd"}]
 set vdd $::env(SIGNOFF_VDD)
 
 proc read_text {path} {
@@ -598,7 +605,11 @@ if {$corner_temp ni {0 27 70}} {
 set runs [dict create]
 foreach temp {0 27 70} {
     set transfer [expr {$temp == 27 || $temp == $corner_temp}]
-    dict set runs $temp [dict create blocks [block_runs $temp $transfer] filter [filter_runs $temp]]
+    set filter {}
+    if {!$thd_only || $temp == $corner_temp} {
+        set filter [filter_runs $temp]
+    }
+    dict set runs $temp [dict create blocks [block_runs $temp $transfer] filter $filter]
 }
 
 # I_B of each code against temperature, from the bias mirror in the block runs,
@@ -622,6 +633,21 @@ set blocks [dict get $runs $corner_temp blocks]
 set filter [dict get $runs $corner_temp filter]
 set params [fit_at $corner_temp $runs $law]
 set image [build_model model_$corner_temp $params]
+
+# Model against transistors in THD at two amplitudes, 2 kHz code
+if {$thd_only} {
+    foreach mvpp {60 200} {
+        set peak [expr {0.25e-3 * $mvpp}]
+        lassign [transistor_thd thd_$mvpp $peak] tune transistor
+        if {[catch {modelrun::thd $image $folder 1 [expr {$vcm + $tune}] $vcm $corner_temp 200 [expr {2.0 * $peak}]} model_thd]} {
+            fail "model THD at $mvpp mVpp: $model_thd"
+        }
+        figure thd_transistor_${mvpp}mvpp_db $transistor
+        figure thd_model_${mvpp}mvpp_db $model_thd
+        figure thd_gap_${mvpp}mvpp_db [expr {$model_thd - $transistor}]
+    }
+    exit 0
+}
 set model [model_f0 $image $params 0 $corner_temp]
 
 foreach code $codes {
@@ -670,18 +696,3 @@ foreach code $codes {
     figure it_rise_0c_to_70c_${code}_pct [modelfit::error_pct [lindex [dict get $law $code it] 1] [lindex [dict get $law $code it] 0]]
 }
 figure f0_err_temp_worst_pct [modelfit::worst $errors]
-
-# Model against transistors in THD at two amplitudes, 2 kHz code, tt only
-
-if {$::env(SIGNOFF_CORNER) eq "tt"} {
-    foreach mvpp {60 200} {
-        set peak [expr {0.25e-3 * $mvpp}]
-        lassign [transistor_thd thd_$mvpp $peak] tune transistor
-        if {[catch {modelrun::thd $image $folder 1 [expr {$vcm + $tune}] $vcm $corner_temp 200 [expr {2.0 * $peak}]} model_thd]} {
-            fail "model THD at $mvpp mVpp: $model_thd"
-        }
-        figure thd_transistor_${mvpp}mvpp_db $transistor
-        figure thd_model_${mvpp}mvpp_db $model_thd
-        figure thd_gap_${mvpp}mvpp_db [expr {$model_thd - $transistor}]
-    }
-}

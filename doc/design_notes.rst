@@ -416,7 +416,7 @@ Steps back in time at the controller
    The tuned bench at tt was void with nine "time reversal in Icarus Shim VPI" errors, each 0.26 to 0.27 ns: ngspice rejected an analog step after the controller had moved. The shim reports a step back longer than one tick of the Verilog precision, which was 1 ps. The d_cosim wrapper now runs at a precision of 1 ns, since the controller has no delays.
 
 Lock runs over the CI budget
-   With the loop's rows, `make test` took 2975 s against the aim of 25 minutes, nearly all of it in the lock bench's 30 runs (two codes at five corners and 20 seeds). Two causes were found. The ADC's clock edges on the filter's outputs, which the loop never sees, added 61 % to the transient's time points (2627 against 1630 over the first 2 ms at the 20 kHz code, tt), and this ngspice uses its Sparse 1.3 solver unless told otherwise. The lock deck now leaves the ADC off the outputs, and every configuration selects KLU, which ran the same 2 ms in 22.7 s against 37.2 s with the hold node equal to seven digits. make signoff now also runs the three configurations side by side.
+   With the loop's rows, `make test` took 2975 s against the aim of 25 minutes, nearly all of it in the lock bench's 30 runs (two codes at five corners and 20 seeds). Two causes were found. The ADC's clock edges on the filter's outputs, which the loop never sees, added 61 % to the transient's time points (2627 against 1630 over the first 2 ms at the 20 kHz code, tt), and this ngspice uses its Sparse 1.3 solver unless told otherwise. The lock deck now leaves the ADC off the outputs, and every configuration selects KLU, which ran the same 2 ms in 22.7 s against 37.2 s with the hold node equal to seven digits. make signoff now also runs the three configurations side by side. The model bench ran its THD comparison (two transients on the transistor filter and two on the model) after the f0 comparison in the same run, and the fault lp_tail_on_nbq, which fails a model_f0 row, reran all of it at every corner. The THD comparison is now its own bench, model_thd, at the typical corner only: at tt the model bench took 83 s and model_thd 190 s side by side (signoff sim, lulfilt configuration, tt), with model_f0_temp at -2.85 % and the THD gaps at +1.98 dB (60 mVpp) and -0.65 dB (200 mVpp).
 
 Thresholds pulled down by coarse packets
    At the 20 kHz code the loop took 12 to 33 decisions to lock over the 20 fixed seeds at tt, more than the plan's budget of about 27, and at ff_hot it had not locked after 32 decisions (lock bench, 20 kHz code). Written out from a copy of the ff_hot deck, thp1 - thn1 was 120.0 mV before the first packet, 86 mV just after a packet of 64 units, and 113 to 115 mV at the next strobe, recovering with a time constant of about 0.2 ms, against a decision of 0.4 ms and a window of 0.8 mV. Each 64-unit packet takes about 0.2 pC from the threshold taps, and the 2.5 nA string needs at least 80 us to replace it. During coarse acquisition the comparators therefore decide against thresholds several percent low, which carries the hold node past the lock point, and a chance pair of decisions inside the window can raise lock early. Seed 20 locked at the seventh decision, left the window again, and read +7.64 % at the end of the run (lock bench, tt, seed 20, the deck with 48 decisions). The fix is not made: it needs the packets' charge from a source other than the threshold taps, or coarse packets that the string can replace within a decision, and stays open with the design review's L4. Meanwhile the lock bench allows 48 decisions before it calls a run unlocked, and prints decisions_to_lock, so the slow acquisition stays in view. Because the decisions rest on such small margins, a change of the transient's end time alone moved seed 10 from no lock within 32 decisions to a lock at the 25th.
