@@ -4,6 +4,11 @@
 .include codes.spice
 .param code0=0 code1=0 code2=1 amplitude=0.1
 
+* ngspice runs no noise analysis with the KLU solver that the configuration
+* selects ("Noise simulation is not (yet) supported"), so this deck takes the
+* Sparse 1.3 solver back for all of its analyses.
+.options sparse
+
 * 200 Hz tone on vcm, amplitude in volts peak-to-peak, differential
 vsigp sigp 0 dc {vcm} ac 0.5 sin({vcm} {amplitude/4} 200 0 0 0)
 vsign sign 0 dc {vcm} ac -0.5 sin({vcm} {-amplitude/4} 200 0 0 0)

@@ -153,10 +153,12 @@ set xtrtol=7
 
 * Stop at lock, then resume for a few decisions. The transient's own end
 * leaves room for those after a lock at the last decision allowed, and a run
-* that has not locked by then fails.
+* that has not locked by then fails. The largest step, 5 us, is a twentieth of
+* clk's half period; against 2 us it ran 16 % faster and moved f0 at lock by
+* 0.03 % at tt, with the same decisions.
 save lock clk timer inp inn xdut.vtune_int xdut.icm xdut.share xdut.rst_int
 stop when v(lock) > 0.75
-tran 1u $stop 0 2u
+tran 1u $stop 0 5u
 let now = timer\[length(timer) - 1\]
 let ending = now + $ending
 delete all

@@ -151,10 +151,13 @@ xbias iref code0 code1 code2 nb nbq pb pbuf vdd 0 lulfilt_bias
 xvg vtune vg nb pb vdd 0 lulfilt_vgbias
 vin incm 0 {vcm}
 "
+    # The nb line's negative input follows its positive one through a
+    # controlled source, so that one DC sweep of vdpnb takes the transfer
     foreach line {nb nbq} {
+        set negative [expr {$line eq "nb" ? "ednnb innnb incm inpnb incm -1" : "vdn$line incm inn$line dc {vd/2} ac 0.5"}]
         append text "
 vdp$line inp$line incm dc {vd/2} ac 0.5
-vdn$line incm inn$line dc {vd/2} ac 0.5
+$negative
 x$line inp$line inn$line outp$line outn$line outp$line outn$line vcm vcm vg $line vdd 0 lulfilt_ota
 voutp$line outp$line 0 {vcm}
 voutn$line outn$line 0 {vcm}
@@ -202,18 +205,26 @@ let dcm = (v(outpcm) + v(outncm))/2 - v(vcm)
 echo \"cm $index \$&dcm\"
 "
         if {$transfer} {
+            # vdpnb carries half of the differential input
+            set first [expr {[lindex $differentials 0] / 2.0}]
+            set last [expr {[lindex $differentials end] / 2.0}]
+            set step [expr {([lindex $differentials 1] - [lindex $differentials 0]) / 2.0}]
             foreach tune $sweep_tunes {
-                append text "alterparam tune = $tune\n"
-                foreach differential $differentials {
-                    append text "alterparam vd = $differential
+                append text "alterparam tune = $tune
 reset
-op
+dc vdpnb $first $last $step
 let iout = (i(voutpnb) - i(voutnnb))/2
-echo \"dc $index $tune $differential \$&iout\"
+let vdsweep = 2*(v(inpnb) - v(incm))
+let point = 0
+while point < length(iout)
+  let vdpoint = vdsweep\[point\]
+  let ipoint = iout\[point\]
+  echo \"dc $index $tune \$&vdpoint \$&ipoint\"
+  let point = point + 1
+end
 "
-                }
             }
-            append text "alterparam tune = 0\nalterparam vd = 0\n"
+            append text "alterparam tune = 0\nreset\n"
         }
         incr index
     }

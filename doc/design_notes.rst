@@ -416,10 +416,16 @@ Steps back in time at the controller
    The tuned bench at tt was void with nine "time reversal in Icarus Shim VPI" errors, each 0.26 to 0.27 ns: ngspice rejected an analog step after the controller had moved. The shim reports a step back longer than one tick of the Verilog precision, which was 1 ps. The d_cosim wrapper now runs at a precision of 1 ns, since the controller has no delays.
 
 Lock runs over the CI budget
-   With the loop's rows, `make test` took 2975 s against the aim of 25 minutes, nearly all of it in the lock bench's 30 runs (two codes at five corners and 20 seeds). Two causes were found. The ADC's clock edges on the filter's outputs, which the loop never sees, added 61 % to the transient's time points (2627 against 1630 over the first 2 ms at the 20 kHz code, tt), and this ngspice uses its Sparse 1.3 solver unless told otherwise. The lock deck now leaves the ADC off the outputs, and every configuration selects KLU, which ran the same 2 ms in 22.7 s against 37.2 s with the hold node equal to seven digits. make signoff now also runs the three configurations side by side. The model bench ran its THD comparison (two transients on the transistor filter and two on the model) after the f0 comparison in the same run, and the fault lp_tail_on_nbq, which fails a model_f0 row, reran all of it at every corner. The THD comparison is now its own bench, model_thd, at the typical corner only: at tt the model bench took 83 s and model_thd 190 s side by side (signoff sim, lulfilt configuration, tt), with model_f0_temp at -2.85 % and the THD gaps at +1.98 dB (60 mVpp) and -0.65 dB (200 mVpp).
+   With the loop's rows, `make test` took 2975 s against the aim of 25 minutes, nearly all of it in the lock bench's 30 runs (two codes at five corners and 20 seeds). Two causes were found. The ADC's clock edges on the filter's outputs, which the loop never sees, added 61 % to the transient's time points (2627 against 1630 over the first 2 ms at the 20 kHz code, tt), and this ngspice uses its Sparse 1.3 solver unless told otherwise. The lock deck now leaves the ADC off the outputs, and every configuration selects KLU, which ran the same 2 ms in 22.7 s against 37.2 s with the hold node equal to seven digits. make signoff now also runs the three configurations side by side. The model bench ran its THD comparison (two transients on the transistor filter and two on the model) after the f0 comparison in the same run, and the fault lp_tail_on_nbq, which fails a model_f0 row, reran all of it at every corner. The THD comparison is now its own bench, model_thd, at the typical corner only: at tt the model bench took 83 s and model_thd 190 s side by side (signoff sim, lulfilt configuration, tt), with model_f0_temp at -2.85 % and the THD gaps at +1.98 dB (60 mVpp) and -0.65 dB (200 mVpp). The whole run on a clean clone at commit 8462aaf then took 1618 s, still over the aim: the filter configuration's simulations took 1358 s and its planted faults 251 s, and the lock bench's 30 runs took 5668 of the 9756 seconds of all its runs. signoff gives each of the three planted faults an equal share of the cores, two of eight, so the model bench's five corners under lp_tail_on_nbq ran in three rounds. Two more cuts followed. The lock deck's largest step went from 2 us to 5 us, a twentieth of clk's half period: the two lock runs at tt took 199 s against 238 s side by side, with the same decisions and f0 at lock 0.03 % apart (signoff sim, lock bench, tt, no seeds). The model bench now takes the transconductor's DC transfer by one dc sweep at each vtune setting in place of six operating points with a reset each, which took its block run at 27 C from 29 s to 10 s and the bench at tt from 80 s to 61 s, with k3 and k5 equal to four digits (signoff sim, model bench, tt).
+
+Noise analysis under KLU
+   The first whole run with KLU selected for every configuration (make test on a clean clone at commit 8462aaf) left the dynamic range row unmeasured at all five corners: ngspice stopped the dr bench's .noise with "Noise simulation is not (yet) supported with 'option KLU'". The dr deck now selects the Sparse 1.3 solver for its own analyses, and the row read 55.45 dB again in 131 s (signoff sim, dr bench, tt).
 
 Thresholds pulled down by coarse packets
-   At the 20 kHz code the loop took 12 to 33 decisions to lock over the 20 fixed seeds at tt, more than the plan's budget of about 27, and at ff_hot it had not locked after 32 decisions (lock bench, 20 kHz code). Written out from a copy of the ff_hot deck, thp1 - thn1 was 120.0 mV before the first packet, 86 mV just after a packet of 64 units, and 113 to 115 mV at the next strobe, recovering with a time constant of about 0.2 ms, against a decision of 0.4 ms and a window of 0.8 mV. Each 64-unit packet takes about 0.2 pC from the threshold taps, and the 2.5 nA string needs at least 80 us to replace it. During coarse acquisition the comparators therefore decide against thresholds several percent low, which carries the hold node past the lock point, and a chance pair of decisions inside the window can raise lock early. Seed 20 locked at the seventh decision, left the window again, and read +7.64 % at the end of the run (lock bench, tt, seed 20, the deck with 48 decisions). The fix is not made: it needs the packets' charge from a source other than the threshold taps, or coarse packets that the string can replace within a decision, and stays open with the design review's L4. Meanwhile the lock bench allows 48 decisions before it calls a run unlocked, and prints decisions_to_lock, so the slow acquisition stays in view. Because the decisions rest on such small margins, a change of the transient's end time alone moved seed 10 from no lock within 32 decisions to a lock at the 25th.
+   At the 20 kHz code the loop took 12 to 33 decisions to lock over the 20 fixed seeds at tt, more than the plan's budget of about 27, and at ff_hot it had not locked after 32 decisions (lock bench, 20 kHz code). Written out from a copy of the ff_hot deck, thp1 - thn1 was 120.0 mV before the first packet, 86 mV just after a packet of 64 units, and 113 to 115 mV at the next strobe, recovering with a time constant of about 0.2 ms, against a decision of 0.4 ms and a window of 0.8 mV. Each 64-unit packet takes about 0.2 pC from the threshold taps, and the 2.5 nA string needs at least 80 us to replace it. During coarse acquisition the comparators therefore decide against thresholds several percent low, which carries the hold node past the lock point, and a chance pair of decisions inside the window can raise lock early. Seed 20 locked at the seventh decision, left the window again, and read +7.64 % at the end of the run (lock bench, tt, seed 20, the deck with 48 decisions). The fix is not made: it needs the packets' charge from a source other than the threshold taps, or coarse packets that the string can replace within a decision, and stays open with the design review's L4. Meanwhile the lock bench allows 48 decisions before it calls a run unlocked, and prints decisions_to_lock, so the slow acquisition stays in view. Because the decisions rest on such small margins, a change of the transient's end time alone moved seed 10 from no lock within 32 decisions to a lock at the 25th. In the whole run on a clean clone at commit 8462aaf, with the same deck, seed 20 locked at the 35th decision and read -0.64 %.
+
+Lock under mismatch
+   The 20 fixed seeds of loop_f0_20k_mismatch read -4.10 % to +1.26 % in the whole run at commit 8462aaf (lock bench, tt, 20 kHz code), inside +/-5 %, but a 100-seed draw with seed 31 on the deck with the 5 us step shows that they pass only by their draw (signoff sim, lock bench, tt, --samples 100 --seed 31). Of the 100 runs, 96 gave a value: f0 at lock had a mean of -1.94 % and a sigma of 2.01 %, 7 runs lay outside +/-5 % (from -5.08 % to -7.29 %), and 10 runs left the window again after lock, all of those within -3.70 % to +0.98 %. One run did not lock within 48 decisions, and 3 stopped on an ngspice error after lock ("out of range for ^" in the body of one of the input average's poly resistors while a time step failed to converge), which the bench counts as a failed run. Decisions to lock ran from 7 to 41. Only the 20 kHz code was drawn; the 2 kHz and 200 Hz codes have no mismatch row and were not drawn. All 7 runs outside the limit held lock, so the loop settled where its window put it, and the error lies between the reference integrator and the filter: the mismatch of the copy's transconductor and capacitors against the filter's, the ladder's ratios and the comparators' stored offsets. Which of these dominates was not run. The fix is not made in this first cut, and the row stays open in the pending list with these figures.
 
 Clock duty cycle at the 20 kHz code
    With clk at 30 % and 70 % duty cycle, f0 at lock reads -2.03 % and -1.98 % against -1.83 % at 50 % (lock bench, tt, 20 kHz code, signoff sim with clk_duty 0.3 and 0.7, before KLU and with the 32-decision limit), so the chop on the rising edge leaves no visible dependence on the duty cycle (design review, G3).

@@ -251,7 +251,7 @@ The plan was reviewed before any design work by reading the requirements, the pl
      - Lock time was budgeted from twelve decisions, but a halving level can take two.
      - minor
      - Budget from the worst start: about 27 decisions.
-     - lock bench prints decisions_to_lock; logic bench's worst decisions from 13 starts at each code. On the transistors the 20 kHz code needs 12 to 44 decisions from reset over the corners and seeds, more than the budget, because of L4 (design notes)
+     - lock bench prints decisions_to_lock; logic bench's worst decisions from 13 starts at each code. On the transistors the 20 kHz code needs 12 to 44 decisions from reset over the corners and the 20 fixed seeds, and 7 to 41 over a further draw of 100 seeds with seed 31, more than the budget, because of L4 (design notes)
    * - G8
      - The supply sum left out the copy's CMFB, and the packet was sized at the centre of vtune.
      - minor
@@ -291,7 +291,7 @@ The plan was reviewed before any design work by reading the requirements, the pl
      - The packet capacitors recharge from the ladder at the first instant of integration and rob the step of up to 5 % after a coarse packet.
      - minor
      - Not made in this first cut. The pump charges only the selected group, from the taps through 0.5 pF reservoirs that rest on the taps, so the taps see a small part of each packet's charge. After a 64-unit packet thp1 - thn1 still falls from 120 mV to 86 mV and is 5 % low at the next strobe, recovering with a time constant of about 0.2 ms (lock bench, 20 kHz code, ff_hot, waveforms written from a copy of its transient deck). This slows acquisition at the 20 kHz code and let one seed of 20 raise lock early (design notes). The change stays open.
-     - lock rows at the 20 kHz code
+     - lock rows at the 20 kHz code; the 100-seed draw with seed 31 (design notes, "Lock under mismatch")
    * - L5
      - Packet references at the thresholds (about 75 mV) lie only 15 mV outside the vtune span, so the step varies 0.2 to 1.8 times over the span.
      - minor
