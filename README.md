@@ -60,15 +60,15 @@ The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), sp
 | Q, 2 kHz code, after Vg trim | at least 0.9, at most 1.1 | 1.0078 |  | ss_hot | 0.99464 | 1.0078 | met |
 | Q, 20 kHz code, after Vg trim | at least 0.9, at most 1.1 | 1.0389 |  | ff_hot | 1.0067 | 1.0389 | met |
 | Q, 200 Hz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0437 |  | tt sample 3 | 0.96522 | 1.0437 | met |
-| Q, 2 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0461 |  | tt sample 3 | 0.96965 | 1.0461 | met |
+| Q, 2 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0461 |  | tt sample 3 | 0.96966 | 1.0461 | met |
 | Q, 20 kHz code, fixed-seed mismatch | at least 0.9, at most 1.1 | 1.0578 |  | tt sample 3 | 0.99322 | 1.0578 | met |
 | f0 at the 200 Hz code with vtune at the low end of its span | at most 200 | 59.024 | Hz | ff_hot | 36.212 | 59.024 | met |
 | f0 at the 20 kHz code with vtune at the high end of its span | at least 20000 | 23922 | Hz | ff_hot | 23922 | 32716 | met |
 | f0 rise at the high end of vtune, 2 kHz code | at least 15 | 55.291 | % | ff_hot | 55.291 | 57.845 | met |
 | f0 fall at the low end of vtune, 2 kHz code | at least 15 | 65.651 | % | ff_hot | 65.651 | 74.443 | met |
-| THD at the low-pass output, 60 mVpp differential at 200 Hz, 2 kHz code | at most -40 | -55.632 | dB | ss_cold | -68.751 | -55.632 | met |
+| THD at the low-pass output, 60 mVpp differential at 200 Hz, 2 kHz code | at most -40 | -55.629 | dB | ss_cold | -68.75 | -55.629 | met |
 | whole circuit in transient with the ADC load: 200 Hz tone gain at the 2 kHz code | at least -0.5, at most 0.5 | 0.1609 | dB | ff_cold | -0.0994 | 0.1609 | met |
-| power-up, then passband gain at the 200 Hz code | at least -0.5, at most 0.5 | 0.0912 | dB | tt | 0.0912 | 0.0912 | met |
+| power-up, then passband gain at the 200 Hz code | at least -0.5, at most 0.5 | 0.0913 | dB | tt | 0.0913 | 0.0913 | met |
 | passband gain after stepping to the 2 kHz code | at least -0.5, at most 0.5 | 0.0147 | dB | tt | 0.0147 | 0.0147 | met |
 | passband gain after stepping to the 20 kHz code | at least -0.5, at most 0.5 | -0.0189 | dB | tt | -0.0189 | -0.0189 | met |
 | common-mode loop phase margin, BP node, 200 Hz code | at least 45 | 81.563 | deg | ff_cold | 81.563 | 84.302 | met |
@@ -77,13 +77,33 @@ The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), sp
 | common-mode loop phase margin, LP node, 200 Hz code | at least 45 | 87.378 | deg | ff_cold | 87.378 | 88.27 | met |
 | common-mode loop phase margin, LP node, 2 kHz code | at least 45 | 85.971 | deg | ff_cold | 85.971 | 87.458 | met |
 | common-mode loop phase margin, LP node, 20 kHz code | at least 45 | 83.634 | deg | ff_cold | 83.634 | 84.631 | met |
-| supply ramp to both nodes within 10 mV of vcm, 200 Hz code | at most 20 | 0.10001 | ms | ss_hot | 0.062836 | 0.10001 | met |
-| vdd current at the 20 kHz code, ADC load switching | at most 2.5 | 2.0953 | uA | tt | 2.0953 | 2.0953 | met |
+| supply ramp to both nodes within 10 mV of vcm, 200 Hz code | at most 20 | 0.10001 | ms | ss_hot | 0.062819 | 0.10001 | met |
+| vdd current at the 20 kHz code, ADC load switching | at most 2.5 | 2.2995 | uA | tt | 2.2995 | 2.2995 | met on the schematic |
 | off-leg leakage as a share of the 200 Hz code's branch current, at 70 C | at most 1 | 0.29421 | % | ss_cold temp=70 | 0.27781 | 0.29421 | met |
-| model f0 against the transistors, 200 Hz code | at least -3, at most 3 | -1.5551 | % | ff_cold | -1.5551 | -1.2567 | met |
-| model f0 against the transistors, 2 kHz code | at least -3, at most 3 | -1.0049 | % | ff_hot | -1.0049 | -0.84592 | met |
-| model f0 against the transistors, 20 kHz code | at least -3, at most 3 | 2.2005 | % | ss_cold | 0.89861 | 2.2005 | met |
+| model f0 against the transistors, 200 Hz code | at least -3, at most 3 | -1.555 | % | ff_cold | -1.555 | -1.2565 | met |
+| model f0 against the transistors, 2 kHz code | at least -3, at most 3 | -1.0047 | % | ff_hot | -1.0047 | -0.8459 | met |
+| model f0 against the transistors, 20 kHz code | at least -3, at most 3 | 2.2004 | % | ss_cold | 0.89867 | 2.2004 | met |
+| f0 at lock against 2 kHz, 2 kHz code, loop started from reset | at least -5, at most 5 | -1.6332 | % | ss_cold | -1.6332 | -0.1544 | met on the schematic |
+| whole circuit with the loop acquiring at the 20 kHz code: filter f0 against 20 kHz after lock | at least -5, at most 5 | -2.3771 | % | tt | -2.3771 | -2.3771 | met on the schematic |
+| failed checks of the controller's self-checking bench | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
+| controller outputs still unknown after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | THD-limited input over integrated output noise from .noise, 20 kHz code | at least 50 | 54.489 | dB | ss_hot | 54.489 | 57.077 | met (stretch) |
+| f0 at lock against 20 kHz, 20 kHz code, loop started from reset | at least -5, at most 5 | -2.3594 | % | ss_hot lockcode=2 | -2.3594 | -1.3796 | met on the schematic |
+| f0 at lock against 20 kHz, 20 kHz code, fixed-seed mismatch | at least -5, at most 5 | -4.3218 | % | tt lockcode=2 sample 1 | -4.3218 | 1.2349 | met on the schematic |
+| LP output at the ADC's samples, loop in lock against loop frozen, DC input | at most 60 | 4.6873 | uV | tt | 4.6873 | 4.6873 | met on the schematic |
+| LP output at the ADC's samples, loop in lock against loop frozen, tone at f0/10 | at most 60 | 10.685 | uV | tt | 10.685 | 10.685 | met on the schematic |
+| worst off current of a switch on the reference integrator's capacitor pair, 150 mV across, 200 Hz code | at most 0.3 | 0.1436 | pA | ff_hot | 0.0011329 | 0.1436 | met on the schematic |
+| hold node's drift over one decision at the 200 Hz code (10.2 ms), no packets, auto high | at least -100, at most 100 | 91.097 | uV | ff_cold | -15.694 | 91.097 | met on the schematic |
+| net current of the ladder into icm | at least -100, at most 100 | 0 | pA | tt | 0 | 0 | met on the schematic |
+| LP gain change with the input's common mode 5 mV up, vtune held, 200 Hz code | at least -0.25, at most 0.25 | 0.025704 | dB | ff_cold | 0.00070961 | 0.025704 | met |
+| LP gain change with the input's common mode 5 mV down, vtune held, 200 Hz code | at least -0.25, at most 0.25 | -0.026484 | dB | ff_cold | -0.026484 | -0.00075902 | met |
+| LP gain change with the input's common mode 5 mV up, vtune held, 2 kHz code | at least -0.25, at most 0.25 | 0.019029 | dB | ff_cold | 0.0032483 | 0.019029 | met |
+| LP gain change with the input's common mode 5 mV down, vtune held, 2 kHz code | at least -0.25, at most 0.25 | -0.020222 | dB | ff_cold | -0.020222 | -0.0035811 | met |
+| LP gain change with the input's common mode 5 mV up, vtune held, 20 kHz code | at least -0.25, at most 0.25 | 0.014259 | dB | ff_cold | -0.0026365 | 0.014259 | met |
+| LP gain change with the input's common mode 5 mV down, vtune held, 20 kHz code | at least -0.25, at most 0.25 | -0.013676 | dB | ff_cold | -0.013676 | 0.0021593 | met |
+| model f0 fitted at 27 C against the transistors at 0 C and 70 C, worst of the three codes | at least -3, at most 3 | -2.9 | % | ss_cold | -2.9 | -2.8053 | met |
+| model THD less transistor THD, 60 mVpp | at least -3, at most 3 | 1.9763 | dB | tt | 1.9763 | 1.9763 | met |
+| model THD less transistor THD, 200 mVpp | at least -3, at most 3 | -0.64811 | dB | tt | -0.64811 | -0.64811 | met |
 
 Copied unchanged from /tmp/ciroot/main/build/signoff/lulfilt/spec/table.md by scripts/splice_table.tcl.
 
@@ -125,7 +145,7 @@ The filter macro lulfilt has the same filter ports (vtune is its trim input) and
 
 The code pins are meant to be one-hot. With every code pin low the filter is unbiased, and a transconductor tail still carries tens of pA at 70 C. With two pins high their bias legs add, so code0 and code1 together give about 1.07 times the 2 kHz code's current (legs of 1 and 14 units). The bias mirror is kicked on by the supply ramp. A code raised after the filter sat with every code low gets no kick and settles within about 17 ms at ss, 0 C, 1.62 V (Design review, finding K3).
 
-The gain of each transconductor follows the common mode of its own inputs. Because every node follows the input's common mode, the low-pass gain moves by at most 0.017 dB when the input's common mode moves 5 mV either way with vtune held (trim bench, tt, every code). f0 follows vtune less the input's common mode instead, by -1.35 % per mV of input common mode at the 2 kHz code (tune bench, tt, vtune at the input's common mode), so drive vtune from the same level that sets your driver's common mode. The span of vtune covers the corners with the driver's common mode up to 5 mV off that level: f0 at the 200 Hz code reaches 66.4 Hz and the 20 kHz code 23.5 kHz at ff_hot with the driver 5 mV off in the worse direction (range bench on the drawn macro, `signoff sim signoff/lulfilt.toml range --corner ff_hot,ss_hot,ff_cold --at incm=0.005,-0.005`).
+The gain of each transconductor follows the common mode of its own inputs. Because every node follows the input's common mode, the low-pass gain moves by at most 0.017 dB at tt and 0.026 dB at ff_cold when the input's common mode moves 5 mV either way with vtune held (trim bench, every code, rows gain_incm_*). f0 follows vtune less the input's common mode instead, by -1.35 % per mV of input common mode at the 2 kHz code (tune bench, tt, vtune at the input's common mode), so drive vtune from the same level that sets your driver's common mode. The span of vtune covers the corners with the driver's common mode up to 5 mV off that level: f0 at the 200 Hz code reaches 66.4 Hz and the 20 kHz code 23.5 kHz at ff_hot with the driver 5 mV off in the worse direction (range bench on the drawn macro, `signoff sim signoff/lulfilt.toml range --corner ff_hot,ss_hot,ff_cold --at incm=0.005,-0.005`).
 
 ## Macro
 
@@ -196,7 +216,7 @@ Other targets:
 | make sweeps | fits the model at tt and runs it over code, vtune, temperature and amplitude into doc/sweeps (outside CI) |
 | make plots | draws the datasheet's plots into doc/plots from transistor runs at tt and the model sweeps (outside CI) |
 
-`make test` took 592 s on 8 cores in the last full run, from a clean clone with an empty HOME, with the whole macro drawn and extracted. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
+`make test` took 1495 s on 8 cores in the last full run (commit 56b04f7, from a clean clone with an empty HOME, with the whole macro drawn and extracted), 5 s inside the aim of 25 minutes. Most of it is the lock bench's 30 transients of the loop with the extracted filter; the three configurations run side by side. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
 
 ## Layout of the repository
 
