@@ -216,7 +216,7 @@ The plan was reviewed before any design work by reading the requirements, the pl
      - The DDA at 3 I_B draws 2.10 uA at the 20 kHz code against the plan's budget of 1.7 uA.
      - minor
      - Kept, since the offset and the margin need it. The row's limit is 2.5 uA.
-     - row supply_current (2.10 uA at tt, whole run)
+     - row supply_current (2.10 uA at tt for the filter alone, in the whole run before the loop; 2.30 uA for lulfilt_tuned with the loop running, make test at commit 56b04f7)
    * - G1
      - A half-scale copy carries the mismatch of half the area, so the copy-to-filter term is 1.7 to 2.7 % sigma and the worst of 20 seeds near 7 % with the fixed terms.
      - serious
