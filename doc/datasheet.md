@@ -193,5 +193,7 @@ In the run of `make test` at commit 56b04f7 every row of the three configuration
 
 - the 20 kHz code's lock under mismatch: the 20 fixed seeds pass only by their draw, and a 100-seed draw has 7 of 96 values outside ±5 % (above);
 - the loop's blocks (lulfilt_ladder, lulfilt_refint, lulfilt_comparator, lulfilt_pump, lulfilt_drive) are not drawn, so every loop figure comes from their schematics with estimated wire loads;
+- no run shows the stability of the reference integrator's own common-mode loop, or of the comparators' preamplifier stages in their auto-zero feedback;
+- the whole circuit with the loop acting, a tone and the ADC (tuned bench) runs at tt only; at the other corners the lock bench shows the loop with the extracted filter, and the thd bench the filter with the ADC, but not the two together;
 - the controller lulfilt_tune has not been through the kit's OpenROAD flow, so its routing and slack are not shown;
 - the 200 Hz code's lock row is judged outside CI, in loop/lulfilt.toml, because one run takes longer than all of CI; it was met at tt in its one run (+0.06 %) and not run at the other corners.
