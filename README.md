@@ -88,6 +88,8 @@ The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), sp
 | failed checks of the controller's self-checking bench | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | controller outputs still unknown after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | THD-limited input over integrated output noise from .noise, 20 kHz code | at least 50 | 54.489 | dB | ss_hot | 54.489 | 57.077 | met (stretch) |
+| model THD less transistor THD, 60 mVpp | at least -3, at most 3 | 1.9763 | dB | tt | 1.9763 | 1.9763 | met |
+| model THD less transistor THD, 200 mVpp | at least -3, at most 3 | -0.64811 | dB | tt | -0.64811 | -0.64811 | met |
 | f0 at lock against 20 kHz, 20 kHz code, loop started from reset | at least -5, at most 5 | -2.3594 | % | ss_hot lockcode=2 | -2.3594 | -1.3796 | met on the schematic |
 | f0 at lock against 20 kHz, 20 kHz code, fixed-seed mismatch | at least -5, at most 5 | -4.3218 | % | tt lockcode=2 sample 1 | -4.3218 | 1.2349 | met on the schematic |
 | LP output at the ADC's samples, loop in lock against loop frozen, DC input | at most 60 | 4.6873 | uV | tt | 4.6873 | 4.6873 | met on the schematic |
@@ -102,22 +104,20 @@ The tables below are signoff's own tables (build/signoff/NAME/spec/table.md), sp
 | LP gain change with the input's common mode 5 mV up, vtune held, 20 kHz code | at least -0.25, at most 0.25 | 0.014259 | dB | ff_cold | -0.0026365 | 0.014259 | met |
 | LP gain change with the input's common mode 5 mV down, vtune held, 20 kHz code | at least -0.25, at most 0.25 | -0.013676 | dB | ff_cold | -0.013676 | 0.0021593 | met |
 | model f0 fitted at 27 C against the transistors at 0 C and 70 C, worst of the three codes | at least -3, at most 3 | -2.9 | % | ss_cold | -2.9 | -2.8053 | met |
-| model THD less transistor THD, 60 mVpp | at least -3, at most 3 | 1.9763 | dB | tt | 1.9763 | 1.9763 | met |
-| model THD less transistor THD, 200 mVpp | at least -3, at most 3 | -0.64811 | dB | tt | -0.64811 | -0.64811 | met |
 
-Copied unchanged from /tmp/ciroot/main/build/signoff/lulfilt/spec/table.md by scripts/splice_table.tcl.
+Copied unchanged from /tmp/ci-check/build/signoff/lulfilt/spec/table.md by scripts/splice_table.tcl.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | common-mode loop phase margin of the drawn integrator alone, least of the 200 Hz, 2 kHz and 20 kHz codes | at least 45 | 82.14 | deg | ff_cold | 82.14 | 83.329 | met |
 
-Copied unchanged from /tmp/ciroot/main/build/signoff/lulfilt_integrator/spec/table.md by scripts/splice_table.tcl.
+Copied unchanged from /tmp/ci-check/build/signoff/lulfilt_integrator/spec/table.md by scripts/splice_table.tcl.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | low-pass passband gain of the drawn filter, 2 kHz code, after Vg trim | at least -0.5, at most 0.5 | -0.13264 | dB | ss_cold | -0.13264 | 0.13045 | met |
 
-Copied unchanged from /tmp/ciroot/main/build/signoff/lulfilt_macro/spec/table.md by scripts/splice_table.tcl.
+Copied unchanged from /tmp/ci-check/build/signoff/lulfilt_macro/spec/table.md by scripts/splice_table.tcl.
 
 <!-- results end -->
 
@@ -216,7 +216,7 @@ Other targets:
 | make sweeps | fits the model at tt and runs it over code, vtune, temperature and amplitude into doc/sweeps (outside CI) |
 | make plots | draws the datasheet's plots into doc/plots from transistor runs at tt and the model sweeps (outside CI) |
 
-`make test` took 1495 s on 8 cores in the last full run (commit 56b04f7, from a clean clone with an empty HOME, with the whole macro drawn and extracted), 5 s inside the aim of 25 minutes. Most of it is the lock bench's 30 transients of the loop with the extracted filter; the three configurations run side by side. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
+`make test` took 1436 s on 8 cores in the last full run (commit df72880, from a clean clone with an empty HOME, with the whole macro drawn and extracted), against the aim of 25 minutes (1500 s). The run before it, at commit 70cc4c7, took 1508 s. Most of it is the lock bench's 30 transients of the loop with the extracted filter; the three configurations run side by side. `.ci/run` installs the Debian packages that the project calls and then runs `make test`.
 
 ## Layout of the repository
 

@@ -52,7 +52,7 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 
 ## Electrical characteristics
 
-Every figure below comes from the last whole run of `make test` on a clean clone (commit 56b04f7, signoff run of signoff/lulfilt.toml, signoff/lulfilt_integrator.toml and signoff/lulfilt_macro.toml, each ending SIGNOFF PASS). Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted macro" means that the whole filter is simulated from one flat extraction (capacitance only) of the drawn macro. The cmfb bench builds its own copy of the biquad to open its loops, from the extracted blocks, and the core row simulates the drawn integrator alone. Every output is loaded with the ADC model (2 pF switched at 10 kS/s) and every input is fed through 10 kOhm.
+Every figure below comes from the last whole run of `make test` on a clean clone (commit df72880, signoff run of signoff/lulfilt.toml, signoff/lulfilt_integrator.toml and signoff/lulfilt_macro.toml, each ending SIGNOFF PASS; the run at commit 56b04f7 gave the same tables). Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted macro" means that the whole filter is simulated from one flat extraction (capacitance only) of the drawn macro. The cmfb bench builds its own copy of the biquad to open its loops, from the extracted blocks, and the core row simulates the drawn integrator alone. Every output is loaded with the ADC model (2 pF switched at 10 kS/s) and every input is fed through 10 kOhm.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 lulfilt_tuned adds a background f0 tuning loop to the filter. A copy of one of the filter's integrators, on the filter's own nb and vg, integrates a step dV from one poly ladder for N periods of clk (N = 100, 10 and 2 at the 200 Hz, 2 kHz and 20 kHz codes, with dV/2 at the 20 kHz code), with its input and output choppers swapped at the middle to cancel its offset. Two auto-zeroed comparators then test the copy's output against K·dV·(1 ± 0.35 %) from the same ladder (K = 11.95), so f0 at lock is set by the ladder's ratios and clk. The controller lulfilt_tune sends packets of about 0.2 mV a unit onto an 18 pF hold capacitor, with counts that halve from 64 at each sign change and no packet inside the window, and it raises lock after two decisions in a row inside the window. While auto is high the hold capacitor drives the filter's vtune, and while auto is low the vtune pin does. lock is valid only while clk runs. The loop's blocks are schematics with estimated wire loads, and the filter is the drawn macro's extraction.
 
-Every figure below comes from the run of `make test` at commit 56b04f7 named above, unless the row names another run. "Corners" are the five locked corners, and "20 seeds" the fixed mismatch seeds at tt.
+Every figure below comes from the run of `make test` at commit df72880 named above, unless the row names another run. "Corners" are the five locked corners, and "20 seeds" the fixed mismatch seeds at tt.
 
 | Figure | Conditions | Value | Run |
 |---|---|---|---|
@@ -155,7 +155,7 @@ At the 20 kHz code the lock bench's loop held lock at every corner, but sent 1 t
 
 model/lulfilt_model.sv is a real-number, timed SystemVerilog model of the biquad that Icarus Verilog runs (iverilog -g2012). Each transconductor follows 1/Gm = (a + b·exp(-(vtune - v_icm)/(n·Ut)))/rho, with a = A_T·T·s and b = B_T·T·s per code, where s is I_B at the fit's temperature over I_B at the run's, n for all codes, v_icm the common mode of its own inputs, and rho the transconductor's remaining dependence on temperature. Its large-signal transfer is i = Gm·(vd + k3·vd³ + k5·vd⁵), held at its edge value beyond 120 mV, and k3 and k5 follow the followers' share of 1/Gm, a/(a + b·exp(...)), as a quadratic fitted to the block's DC sweeps at five vtune settings. I_B of each code follows a line through the bias mirror's I_B at 0 C and 70 C, and rho a quadratic through one transconductor's Gm·T/I_B at 0 C, 27 C and 70 C. The model bench (benches/model.tcl) fits these parameters at each corner from runs of one transconductor biased from lulfilt_bias and lulfilt_vgbias, measures each node's capacitance and common-mode offset, and compares the model's f0 with the transistor filter with vtune at the input's common mode (rows model_f0_*, in the table above).
 
-Fitted at 27 C and run at 0 C and 70 C, the model reads within 2.9 % of the transistor filter at every code, at worst -2.90 % at the 200 Hz code at 70 C (model bench, row model_f0_temp, ss_cold, in the run of `make test` at commit 56b04f7 on the drawn macro). Of that, -1.4 % is the model's own error at 27 C at that code. Fit the model at the temperature that you simulate, as the model bench does for the model_f0 rows, where the agreement matters to better than 3 %.
+Fitted at 27 C and run at 0 C and 70 C, the model reads within 2.9 % of the transistor filter at every code, at worst -2.90 % at the 200 Hz code at 70 C (model bench, row model_f0_temp, ss_cold, in the run of `make test` at commit df72880 on the drawn macro). Of that, -1.4 % is the model's own error at 27 C at that code. Fit the model at the temperature that you simulate, as the model bench does for the model_f0 rows, where the agreement matters to better than 3 %.
 
 ## Layout
 
@@ -189,7 +189,7 @@ Every pin is at the macro's edge. Positions are the centre of the pin in um from
 
 ## Rows not met
 
-In the run of `make test` at commit 56b04f7 every row of the three configurations is met: the filter's rows on the extracted macro at every corner and over the 20 fixed mismatch seeds, the macro's own row (LP gain on the drawn filter) at every corner, the loop's rows at their corners and seeds with the loop's blocks from their schematics, and the project's own rows on the LP gain's change with the input's common mode (0.25 dB) and on the model's agreement across temperature (3 %) and in THD (3 dB). The open items, which CI prints from signoff/pending, are:
+In the run of `make test` at commit df72880 every row of the three configurations is met: the filter's rows on the extracted macro at every corner and over the 20 fixed mismatch seeds, the macro's own row (LP gain on the drawn filter) at every corner, the loop's rows at their corners and seeds with the loop's blocks from their schematics, and the project's own rows on the LP gain's change with the input's common mode (0.25 dB) and on the model's agreement across temperature (3 %) and in THD (3 dB). The open items, which CI prints from signoff/pending, are:
 
 - the 20 kHz code's lock under mismatch: the 20 fixed seeds pass only by their draw, and a 100-seed draw has 7 of 96 values outside ±5 % (above);
 - the loop's blocks (lulfilt_ladder, lulfilt_refint, lulfilt_comparator, lulfilt_pump, lulfilt_drive) are not drawn, so every loop figure comes from their schematics with estimated wire loads;
