@@ -75,10 +75,14 @@ proc lock::run {folder name text} {
     return $output
 }
 
-# Circuit lines shared by both decks. The filter's outputs carry no ADC here:
-# they do not reach the loop, and the ADC's six clock edges a period add about
-# 60 % to the transient's time points (the first 2 ms at the 20 kHz code, tt).
-# The tuned bench runs the loop with the ADC on every output.
+# Circuit lines shared by both decks. The filter's outputs carry no ADC here,
+# to save run time: the ADC's six clock edges a period add about 60 % to the
+# transient's time points (the first 2 ms at the 20 kHz code, tt). The ADC's
+# switching does disturb the loop: with it, the loop at the 20 kHz code was
+# seen to keep sending single-unit packets and never raise lock (datasheet,
+# Background f0 tuning loop), so this bench's packet counts in lock hold
+# without the ADC only. The tuned bench runs the loop with the ADC on every
+# output, at tt.
 
 proc lock::circuit {root controller lockcode duty} {
     return "

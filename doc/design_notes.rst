@@ -416,7 +416,7 @@ Steps back in time at the controller
    The tuned bench at tt was void with nine "time reversal in Icarus Shim VPI" errors, each 0.26 to 0.27 ns: ngspice rejected an analog step after the controller had moved. The shim reports a step back longer than one tick of the Verilog precision, which was 1 ps. The d_cosim wrapper now runs at a precision of 1 ns, since the controller has no delays.
 
 Lock runs over the CI budget
-   With the loop's rows, `make test` took 2975 s against the aim of 25 minutes, nearly all of it in the lock bench's 30 runs (two codes at five corners and 20 seeds). Two causes were found. The ADC's clock edges on the filter's outputs, which the loop never sees, added 61 % to the transient's time points (2627 against 1630 over the first 2 ms at the 20 kHz code, tt), and this ngspice uses its Sparse 1.3 solver unless told otherwise. The lock deck now leaves the ADC off the outputs, and every configuration selects KLU, which ran the same 2 ms in 22.7 s against 37.2 s with the hold node equal to seven digits. make signoff now also runs the three configurations side by side. The model bench ran its THD comparison (two transients on the transistor filter and two on the model) after the f0 comparison in the same run, and the fault lp_tail_on_nbq, which fails a model_f0 row, reran all of it at every corner. The THD comparison is now its own bench, model_thd, at the typical corner only: at tt the model bench took 83 s and model_thd 190 s side by side (signoff sim, lulfilt configuration, tt), with model_f0_temp at -2.85 % and the THD gaps at +1.98 dB (60 mVpp) and -0.65 dB (200 mVpp). The whole run on a clean clone at commit 8462aaf then took 1618 s, still over the aim: the filter configuration's simulations took 1358 s and its planted faults 251 s, and the lock bench's 30 runs took 5668 of the 9756 seconds of all its runs. signoff gives each of the three planted faults an equal share of the cores, two of eight, so the model bench's five corners under lp_tail_on_nbq ran in three rounds. Two more cuts followed. The lock deck's largest step went from 2 us to 5 us, a twentieth of clk's half period: the two lock runs at tt took 199 s against 238 s side by side, with the same decisions and f0 at lock 0.03 % apart (signoff sim, lock bench, tt, no seeds). The model bench now takes the transconductor's DC transfer by one dc sweep at each vtune setting in place of six operating points with a reset each, which took its block run at 27 C from 29 s to 10 s and the bench at tt from 80 s to 61 s, with k3 and k5 equal to four digits (signoff sim, model bench, tt). The next whole run on a clean clone, at commit 56b04f7, took 1495 s for make test (1497 s for .ci/run), with the filter configuration's simulations at 1298 s and its faults at 181 s. That is 5 s inside the aim, which leaves no room for another bench of the lock bench's size: the lock bench's 30 runs still took 5021 s of core time. The run after it, at commit 70cc4c7 with only text changed, took 1508 s, 8 s over the aim. Its filter configuration kept all eight cores busy until about 1100 s, but the model_thd run, which signoff had started last at 1118 s because its rows stood last, ran on alone from 1209 s to 1290 s. signoff starts the runs in the order of the rows, so the model_thd rows now stand first among the project's own rows. The next whole run, at commit df72880, took 1436 s for make test, with the filter configuration's simulations at 1228 s and its faults at 193 s.
+   With the loop's rows, `make test` took 2975 s against the aim of 25 minutes, nearly all of it in the lock bench's 30 runs (two codes at five corners and 20 seeds). Two causes were found. The ADC's clock edges on the filter's outputs added 61 % to the transient's time points (2627 against 1630 over the first 2 ms at the 20 kHz code, tt), and this ngspice uses its Sparse 1.3 solver unless told otherwise. The lock deck now leaves the ADC off the outputs, and every configuration selects KLU, which ran the same 2 ms in 22.7 s against 37.2 s with the hold node equal to seven digits. make signoff now also runs the three configurations side by side. The model bench ran its THD comparison (two transients on the transistor filter and two on the model) after the f0 comparison in the same run, and the fault lp_tail_on_nbq, which fails a model_f0 row, reran all of it at every corner. The THD comparison is now its own bench, model_thd, at the typical corner only: at tt the model bench took 83 s and model_thd 190 s side by side (signoff sim, lulfilt configuration, tt), with model_f0_temp at -2.85 % and the THD gaps at +1.98 dB (60 mVpp) and -0.65 dB (200 mVpp). The whole run on a clean clone at commit 8462aaf then took 1618 s, still over the aim: the filter configuration's simulations took 1358 s and its planted faults 251 s, and the lock bench's 30 runs took 5668 of the 9756 seconds of all its runs. signoff gives each of the three planted faults an equal share of the cores, two of eight, so the model bench's five corners under lp_tail_on_nbq ran in three rounds. Two more cuts followed. The lock deck's largest step went from 2 us to 5 us, a twentieth of clk's half period: the two lock runs at tt took 199 s against 238 s side by side, with the same decisions and f0 at lock 0.03 % apart (signoff sim, lock bench, tt, no seeds). The model bench now takes the transconductor's DC transfer by one dc sweep at each vtune setting in place of six operating points with a reset each, which took its block run at 27 C from 29 s to 10 s and the bench at tt from 80 s to 61 s, with k3 and k5 equal to four digits (signoff sim, model bench, tt). The next whole run on a clean clone, at commit 56b04f7, took 1495 s for make test (1497 s for .ci/run), with the filter configuration's simulations at 1298 s and its faults at 181 s. That is 5 s inside the aim, which leaves no room for another bench of the lock bench's size: the lock bench's 30 runs still took 5021 s of core time. The run after it, at commit 70cc4c7 with only text changed, took 1508 s, 8 s over the aim. Its filter configuration kept all eight cores busy until about 1100 s, but the model_thd run, which signoff had started last at 1118 s because its rows stood last, ran on alone from 1209 s to 1290 s. signoff starts the runs in the order of the rows, so the model_thd rows now stand first among the project's own rows. The next whole run, at commit df72880, took 1436 s for make test, with the filter configuration's simulations at 1228 s and its faults at 193 s.
 
 Noise analysis under KLU
    The first whole run with KLU selected for every configuration (make test on a clean clone at commit 8462aaf) left the dynamic range row unmeasured at all five corners: ngspice stopped the dr bench's .noise with "Noise simulation is not (yet) supported with 'option KLU'". The dr deck now selects the Sparse 1.3 solver for its own analyses, and the row read 55.45 dB again in 131 s (signoff sim, dr bench, tt).

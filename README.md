@@ -1,6 +1,6 @@
 # lulfilt
 
-lulfilt_tuned is an always-on, programmable gm-C low-pass and band-pass biquad for SKY130 with a background f0 tuning loop, built from transistors. It sits between a battery current-sense amplifier and a 10 kS/s telemetry ADC in a power-management chip. The filter, lulfilt, is drawn as one macro: four identical weak-inversion Kaiser transconductors form a Tow-Thomas two-integrator loop with MIM integrating capacitors, a decade bias mirror sets f0 near 200 Hz, 2 kHz or 20 kHz, and vtune moves f0 by tens of percent through the gate voltage of each transconductor's triode degeneration device. Q is 1, set by the bias of the damping transconductor alone. Every common-mode loop takes the input pair's own average as its reference, so the nodes follow the driver's common mode and the low-pass gain does not.
+lulfilt_tuned is an always-on, programmable gm-C low-pass and band-pass biquad for SKY130 with a background f0 tuning loop, built from transistors. It sits between a battery current-sense amplifier and a 10 kS/s telemetry ADC in a power-management chip. The filter, lulfilt, is drawn as one macro: four identical weak-inversion Kaiser transconductors form a Tow-Thomas two-integrator loop with MIM integrating capacitors, a decade bias mirror sets f0 near 200 Hz, 2 kHz or 20 kHz, and vtune moves f0 by tens of percent through the gate voltage of each transconductor's triode degeneration device. Q is 1, set by the bias of the damping transconductor alone. Every common-mode loop takes the input pair's own average as its reference, so the nodes follow the driver's common mode and the low-pass gain does not, within 5 mV of 0.55 V, where every figure here was taken.
 
 The loop sets vtune itself. A copy of one of the filter's integrators, on the filter's own bias lines, integrates a step dV for N periods of the ADC's clock (N = 100, 10 and 2 at the three codes), and two auto-zeroed comparators test the result against a window about K·dV, so f0 at lock depends on resistor ratios of one ladder and on the clock. A SystemVerilog controller steps a hold capacitor by switched-capacitor packets, which halve at each sign change and stop inside the window. The loop's blocks are schematics so far, and the filter is simulated from the drawn macro's extraction.
 
@@ -130,14 +130,14 @@ lulfilt_tuned (ip/lulfilt_tuned.spice) has these ports:
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V, shared by the filter, the loop and the controller |
-| inp, inn | input | differential input, common mode 0.55 V nominal; the common mode is the filter's common-mode reference |
+| inp, inn | input | differential input, common mode 0.55 V, with the figures shown within 5 mV of it; the common mode is the filter's common-mode reference |
 | iref | input | 10 nA reference current sourced into the pin (an NMOS diode to vss) |
 | code0, code1, code2 | input | decade code at supply levels: code0 gives the 200 Hz code, code1 2 kHz, code2 20 kHz |
 | vtune | input | manual f0 trim while auto is low, 60 mV either side of the input's common mode; unused while auto is high |
 | clk | input | the ADC's 10 kHz sample clock, 0 V to vdd; its period is the loop's time reference |
 | rst_n | input | active-low reset of the controller; the hold capacitor is emptied while it is low |
 | auto | input | high: the loop drives the filter's vtune; low: the vtune pin does, and the loop sends no packet |
-| lock | output | high while the copy lands inside the window; low while auto is low, after reset, a code change or a loss of lock. Valid only while clk runs |
+| lock | output | high while the copy lands inside the window; low while auto is low, after reset, a code change or a loss of lock. Valid only while clk runs. Can stay low at the 20 kHz code while the ADC load switches |
 | lpp, lpn | output | buffered low-pass output into the ADC's sampling capacitor |
 | bpp, bpn | output | buffered band-pass output into the ADC's sampling capacitor |
 

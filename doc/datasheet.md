@@ -1,6 +1,6 @@
 # lulfilt datasheet
 
-lulfilt is an always-on gm-C biquad for SKY130 with a differential low-pass and a differential band-pass output. You place it between a battery current-sense amplifier and a 10 kS/s telemetry ADC: it takes the amplifier's differential output at the amplifier's own common mode, which becomes the filter's common-mode reference, and its two output buffers drive the ADC's 2 pF sampling capacitors directly. Three code pins set f0 near 200 Hz, 2 kHz or 20 kHz, and one analog pin (vtune) trims f0 within each code. Q is 1 and the low-pass gain is 0 dB.
+lulfilt is an always-on gm-C biquad for SKY130 with a differential low-pass and a differential band-pass output. You place it between a battery current-sense amplifier and a 10 kS/s telemetry ADC: it takes the amplifier's differential output at the amplifier's own common mode, which becomes the filter's common-mode reference and must lie within 5 mV of 0.55 V, where every figure here was taken, and its two output buffers drive the ADC's 2 pF sampling capacitors directly. Three code pins set f0 near 200 Hz, 2 kHz or 20 kHz, and one analog pin (vtune) trims f0 within each code. Q is 1 and the low-pass gain is 0 dB.
 
 The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion Kaiser transconductors (A. Yúfera and A. Rueda, "Programmable Low-Voltage Continuous-Time Filter for Audio Applications", sections 2 and 3). Each transconductor is a pair of source followers joined by a MOS degeneration device in triode, whose gate voltage vg sets Gm. A decade bias mirror switches the bias current, and a diode-connected replica of the degeneration device turns vtune into vg. A pair of poly resistors averages the input pair, and every common-mode loop takes that average as its reference.
 
@@ -9,8 +9,8 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 - f0 of 200 Hz, 2 kHz and 20 kHz from three one-hot code pins, each trimmed by vtune over at least ±15 %
 - Q of 1 and low-pass gain of 0 dB, set by bias ratios only, with no trim other than vtune
 - 2.30 uA from vdd at the 20 kHz code with the tuning loop running (tt), 1.62 V to 1.98 V, 0 C to 70 C
-- low-pass gain and Q independent of the driver's common mode, which is the filter's common-mode reference
-- buffered outputs that settle into a 2 pF switched sampling capacitor at 10 kS/s
+- low-pass gain and Q independent of the driver's common mode within 5 mV of 0.55 V, which is the filter's common-mode reference
+- buffered outputs that recharge a 2 pF sampling capacitor, reset to vss, in at most 39.0 us of a 50 us track phase at 10 kS/s (every corner)
 - one drawn macro of 562.2 um by 212.8 um (0.1196 mm2) with its GDS and LEF, DRC and LVS clean, whose flat extraction every figure below simulates
 - a real-number SystemVerilog model, fitted from block runs at each corner, for long records
 
@@ -42,7 +42,7 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V | supply and ground |
-| inp, inn | input | common mode 0.55 V nominal; 60 mVpp differential is the THD test level | differential input, specified with 10 kOhm of source resistance on each side; its common mode is the filter's common-mode reference, and the averaging resistors load it with 5.74 MOhm differentially |
+| inp, inn | input | common mode 0.55 V, with the figures shown within 5 mV of it; 60 mVpp differential is the THD test level | differential input, specified with 10 kOhm of source resistance on each side; its common mode is the filter's common-mode reference, and the averaging resistors load it with 5.74 MOhm differentially |
 | iref | input | 10 nA into the pin | reference current into an NMOS diode to vss |
 | code0, code1, code2 | input | 0 V or vdd, one-hot | code0 selects 200 Hz, code1 2 kHz, code2 20 kHz |
 | vtune | input | input common mode - 60 mV to + 60 mV | f0 trim; vtune above the input's common mode raises f0 |
@@ -52,7 +52,7 @@ The filter is a Tow-Thomas two-integrator loop of four identical weak-inversion 
 
 ## Electrical characteristics
 
-Every figure below comes from the last whole run of `make test` on a clean clone (commit df72880, signoff run of signoff/lulfilt.toml, signoff/lulfilt_integrator.toml and signoff/lulfilt_macro.toml, each ending SIGNOFF PASS; the run at commit 56b04f7 gave the same tables). Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted macro" means that the whole filter is simulated from one flat extraction (capacitance only) of the drawn macro. The cmfb bench builds its own copy of the biquad to open its loops, from the extracted blocks, and the core row simulates the drawn integrator alone. Every output is loaded with the ADC model (2 pF switched at 10 kS/s) and every input is fed through 10 kOhm.
+Every figure below comes from the last whole run of `make test` on a clean clone (commit df72880, signoff run of signoff/lulfilt.toml, signoff/lulfilt_integrator.toml and signoff/lulfilt_macro.toml, each ending SIGNOFF PASS; the run at commit 56b04f7 gave the same tables). Least and greatest are taken over the five locked corners (tt at 1.8 V and 27 C; ss and ff at 1.62 V or 1.98 V, 0 C or 70 C, with MIM and resistors at their matching extreme), or over 20 fixed mismatch seeds at tt where the row says so, and typical is tt with no mismatch. "Extracted macro" means that the whole filter is simulated from one flat extraction (capacitance only) of the drawn macro. The cmfb bench builds its own copy of the biquad to open its loops, from the extracted blocks, and the core row simulates the drawn integrator alone. Every output is loaded with the ADC model, and the figures hold for its timing: a transmission gate onto 2 pF, which is reset to vss, then tracks the output for 50 us of each 100 us (10 kS/s) and is sampled as tracking ends (Application information, ADC load). Every input is fed through 10 kOhm, at a common mode of 0.55 V, or 5 mV from it where a row says so.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 ## Application information
 
-**Input common mode.** Each transconductor's Gm follows the common mode of its own inputs. The filter's nodes follow the input's common mode, so the low-pass gain and Q do not: moving the input's common mode 5 mV either way with vtune held changes the low-pass gain by at most 0.017 dB at tt and 0.026 dB at ff_cold, the worst corner (trim bench, every code, on the drawn macro). f0 follows vtune less the input's common mode, by -1.34 % per mV at the 2 kHz code (tune bench, tt, vtune at the input's common mode, input common mode 5 mV up and down on the drawn macro: 2050 Hz and 2347 Hz). Drive vtune from the same level that sets your current-sense amplifier's common mode. A trim made with the amplifier connected absorbs its static offset. The span of vtune covers the corners with the amplifier's common mode up to 5 mV off vtune's reference: with 5 mV in the worse direction the 200 Hz code still reaches 66.4 Hz and the 20 kHz code 23.5 kHz, both at ff_hot (range bench on the drawn macro at ff_hot, ss_hot and ff_cold).
+**Input common mode.** Each transconductor's Gm follows the common mode of its own inputs. The filter's nodes follow the input's common mode, so the low-pass gain and Q do not: moving the input's common mode 5 mV either way with vtune held changes the low-pass gain by at most 0.017 dB at tt and 0.026 dB at ff_cold, the worst corner (trim bench, every code, on the drawn macro). f0 follows vtune less the input's common mode, by -1.34 % per mV at the 2 kHz code (tune bench, tt, vtune at the input's common mode, input common mode 5 mV up and down on the drawn macro: 2050 Hz and 2347 Hz). More than 5 mV from 0.55 V the filter misses its limits: at ss, 0 C, 1.62 V, trimmed at 0.55 V with vtune following the common mode, the low-pass gain falls as the common mode rises, until it leaves its limit, and at a common mode well below 0.55 V the 20 kHz code gives no biquad response. Drive vtune from the same level that sets your current-sense amplifier's common mode. A trim made with the amplifier connected absorbs its static offset. The span of vtune covers the corners with the amplifier's common mode up to 5 mV off vtune's reference: with 5 mV in the worse direction the 200 Hz code still reaches 66.4 Hz and the 20 kHz code 23.5 kHz, both at ff_hot (range bench on the drawn macro at ff_hot, ss_hot and ff_cold).
 
 **Codes.** Drive exactly one code pin high. With every code pin low the filter is unbiased and its nodes drift. With two pins high their bias legs add, so code0 with code1 gives about 1.07 times the 2 kHz code's current (legs of 1 and 14 units). You can change the code while the filter runs. The walk bench powers up at the 200 Hz code, changes to 2 kHz at 65 ms and to 20 kHz at 80 ms, and the low-pass gain of a tone at f0/10 of each code is within 0.1 dB of 0 dB after each change (0.091 dB at the 200 Hz code, walk bench, tt, on the drawn macro).
 
@@ -122,13 +122,13 @@ Gain and phase of the BP node's common-mode loop at the three codes (cmfb bench,
 
 **Start-up.** A power-on kick in the bias mirror starts every bias line at microamps as the supply ramps, and both nodes settle within 10 mV of the input's common mode in 0.06 ms to 0.10 ms at the 200 Hz code (startup bench). The kick fires on the supply ramp only. If you raise a code after the filter sat with every code low, the bias starts from the code's own current and settles within about 17 ms at ss, 0 C, 1.62 V. A supply step within the supply range fires part of the kick and moves I_B by up to 20 % for a few ms. iref must be valid when vdd ramps.
 
-**ADC load.** Each output buffer is a PMOS source follower biased at 100 nA. After each reset it recharges the ADC's 2 pF sampling capacitor in about 30 us of the 50 us track phase (thd bench, tt), so take the ADC sample at the end of each track phase, as the benches do.
+**ADC load.** Every figure in this datasheet holds for the benches' ADC model: on each output a transmission gate onto 2 pF, which is reset to vss, then tracks the output for 50 us of each 100 us and is sampled as tracking ends. Each output buffer is a PMOS source follower biased at 100 nA. After each reset it recharges the 2 pF to within 0.1 % (1.2 mV to 1.4 mV) of its level at the end of the track phase in 31.3 us at tt, 25.5 us at ff_hot, 27.6 us at ff_cold, 35.2 us at ss_hot and 39.0 us at ss_cold (ss, 0 C, 1.62 V), the longest (thd bench, recovery_us, 2 kHz code trimmed, 60 mVpp at 200 Hz, from `signoff sim signoff/lulfilt.toml thd --corner C --samples 0` for each corner C in turn, on the drawn macro at commit 47dd397). Give the ADC a track phase longer than 39 us after its reset, and take the sample as tracking ends, as the benches do. A shorter track phase fails: the samples fall short of the output, and at ss, 0 C, 1.62 V the sampled low-pass gain falls far outside its limit.
 
 **Reference current.** iref must source 10 nA into the pin. The code currents are copies of it, so f0 before trim moves roughly in proportion to iref.
 
 ## Background f0 tuning loop
 
-lulfilt_tuned adds a background f0 tuning loop to the filter. A copy of one of the filter's integrators, on the filter's own nb and vg, integrates a step dV from one poly ladder for N periods of clk (N = 100, 10 and 2 at the 200 Hz, 2 kHz and 20 kHz codes, with dV/2 at the 20 kHz code), with its input and output choppers swapped at the middle to cancel its offset. Two auto-zeroed comparators then test the copy's output against K·dV·(1 ± 0.35 %) from the same ladder (K = 11.95), so f0 at lock is set by the ladder's ratios and clk. The controller lulfilt_tune sends packets of about 0.2 mV a unit onto an 18 pF hold capacitor, with counts that halve from 64 at each sign change and no packet inside the window, and it raises lock after two decisions in a row inside the window. While auto is high the hold capacitor drives the filter's vtune, and while auto is low the vtune pin does. lock is valid only while clk runs. The loop's blocks are schematics with estimated wire loads, and the filter is the drawn macro's extraction.
+lulfilt_tuned adds a background f0 tuning loop to the filter. A copy of one of the filter's integrators, on the filter's own nb and vg, integrates a step dV from one poly ladder for N periods of clk (N = 100, 10 and 2 at the 200 Hz, 2 kHz and 20 kHz codes, with dV/2 at the 20 kHz code), with its input and output choppers swapped at the middle to cancel its offset. Two auto-zeroed comparators then test the copy's output against K·dV·(1 ± 0.35 %) from the same ladder (K = 11.95), so f0 at lock is set by the ladder's ratios and clk. The controller lulfilt_tune sends packets of about 0.2 mV a unit onto an 18 pF hold capacitor, with counts that halve from 64 at each sign change and no packet inside the window, and it raises lock after two decisions in a row inside the window. While auto is high the hold capacitor drives the filter's vtune, and while auto is low the vtune pin does. lock is valid only while clk runs, and it can stay low at the 20 kHz code while the ADC load switches (below). The loop's blocks are schematics with estimated wire loads, and the filter is the drawn macro's extraction.
 
 Every figure below comes from the run of `make test` at commit df72880 named above, unless the row names another run. "Corners" are the five locked corners, and "20 seeds" the fixed mismatch seeds at tt.
 
@@ -145,11 +145,11 @@ Every figure below comes from the run of `make test` at commit df72880 named abo
 | f0 after lock, whole circuit | 20 kHz code, BP phase at 19 kHz and 21 kHz, loop running | -2.38 % (Q 1.047), lock at 8.8 ms | tuned bench, tt, row loop_function |
 | LP output shift at the ADC's samples, loop in lock against frozen | 20 kHz code, 15 mV DC input | 4.7 uV | tuned bench, tt, row lp_shift_dc |
 | as above | 20 kHz code, 60 mVpp at 2 kHz | 10.7 uV | tuned bench, tt, row lp_shift_tone |
-| packets while running with the tuned bench's inputs | in lock to the end of the run | 0 | tuned bench, tt |
+| packets while running with the tuned bench's inputs | in lock to the end of the run, tt with the supply already up | 0 | tuned bench, tt |
 | supply current with the loop running | 20 kHz code, auto high | 2.30 uA | supply bench, tt, row supply_current |
 | controller | flip-flops after Yosys synthesis (read_slang, generic synth) | 38 | yosys synth of rtl/lulfilt_tune.sv |
 
-At the 20 kHz code the lock bench's loop held lock at every corner, but sent 1 to 5 packets in the 8 decisions that followed, and seed 15 of the 20 left the window again after 6 packets, while the tuned bench's loop at the same code held lock with no packet. The packets move the ladder's taps, which recover over about a millisecond, longer than one decision at that code, and the design review's finding L4 keeps that change open. Under mismatch the loop's f0 at lock spreads with a sigma of about 2 %, and the 20 seeds pass the project's ±5 % row only by their draw: in the 100-seed draw 7 of the 96 values lie outside it, and 4 more runs gave none (design notes, "Lock under mismatch"). The rows of the loop, with their figures at every corner, are in the results table of the README.
+At the 20 kHz code the lock bench's loop, which runs without the ADC load, held lock at every corner, but sent 1 to 5 packets in the 8 decisions that followed, and seed 15 of the 20 left the window again after 6 packets. The packets move the ladder's taps, which recover over about a millisecond, longer than one decision at that code, and the design review's finding L4 keeps that change open. With the ADC load switching, the loop at the 20 kHz code can keep sending single-unit packets and never raise lock, as seen at ss, 0 C, 1.62 V after a slow supply ramp, although f0 stays near its lock point. At the 2 kHz code it sends occasional single packets in lock. Under mismatch the loop's f0 at lock spreads with a sigma of about 2 %, and the 20 seeds pass the project's ±5 % row only by their draw: in the 100-seed draw 7 of the 96 values lie outside it, and 4 more runs gave none (design notes, "Lock under mismatch"). The rows of the loop, with their figures at every corner, are in the results table of the README.
 
 ## Model
 
@@ -194,6 +194,6 @@ In the run of `make test` at commit df72880 every row of the three configuration
 - the 20 kHz code's lock under mismatch: the 20 fixed seeds pass only by their draw, and a 100-seed draw has 7 of 96 values outside ±5 % (above);
 - the loop's blocks (lulfilt_ladder, lulfilt_refint, lulfilt_comparator, lulfilt_pump, lulfilt_drive) are not drawn, so every loop figure comes from their schematics with estimated wire loads;
 - no run shows the stability of the reference integrator's own common-mode loop, or of the comparators' preamplifier stages in their auto-zero feedback;
-- the whole circuit with the loop acting, a tone and the ADC (tuned bench) runs at tt only; at the other corners the lock bench shows the loop with the extracted filter, and the thd bench the filter with the ADC, but not the two together;
+- the whole circuit with the loop acting, a tone and the ADC (tuned bench) runs at tt only, with the supply already up; at the other corners the lock bench shows the loop with the extracted filter, and the thd bench the filter with the ADC, but not the two together. The two together were seen to fail at ss, 0 C, 1.62 V after a slow supply ramp: with the ADC load switching, the loop at the 20 kHz code kept sending single-unit packets and never raised lock (Background f0 tuning loop);
 - the controller lulfilt_tune has not been through the kit's OpenROAD flow, so its routing and slack are not shown;
 - the 200 Hz code's lock row is judged outside CI, in loop/lulfilt.toml, because one run takes longer than all of CI; it was met at tt in its one run (+0.06 %) and not run at the other corners.
